@@ -1,0 +1,44 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := clamp mirror refstring comparator wdrv
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+OSDI := build/cells/rapwin_cell.osdi
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build netlists cell read check test signoff clean
+
+all: build read
+
+build: netlists cell
+
+netlists: $(NETLISTS)
+
+# xschem wants its own folder under HOME, and one --tcl option carries both settings
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+cell: $(OSDI)
+
+$(OSDI): cells/rapwin_cell.va
+	@mkdir -p build/cells
+	openvaf $< -o $@
+
+# typical column read in both ranges, row by row
+read: build
+	signoff sim signoff/rapwin.toml read_a --corner tt
+	signoff sim signoff/rapwin.toml read_b --corner tt
+
+test: build
+	python3 -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+"""Decode a pattern read from the waveforms that read_a and read_b write."""
+
+import os
+import sys
+
+import numpy
+
+ROWS = 16
+UNDEFINED_ROWS = (4, 7, 10)
+
+
+def written(row):
+    return 1 - row % 2
+
+
+def vector_name(name):
+    """ngspice writes node voltages bare and branch currents as NAME#branch."""
+    if name == "time" or "(" in name:
+        return name
+    if name.endswith("#branch"):
+        return f"i({name[:-7]})"
+    return f"v({name})"
+
+
+def load(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names or names[0] != "time":
+            raise ValueError(f"{path}: no header of vector names")
+        table = numpy.loadtxt(handle, ndmin=2)
+    if table.shape[1] != len(names):
+        raise ValueError(f"{path}: {table.shape[1]} columns under {len(names)} names")
+    data = {}
+    for index, name in enumerate(names):
+        data.setdefault(vector_name(name), table[:, index])
+    return data
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    where = numpy.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[where]) / (signal[where + 1] - signal[where])
+    return time[where] + fraction * (time[where + 1] - time[where])
+
+
+def sample(time, signal, at):
+    return float(numpy.interp(at, time, signal))
+
+
+def decode(data, vdd=None):
+    """Rows as (row, written, dout, uflag, kohm); edge j after ren rises ends the read of row j."""
+    time = data["time"]
+    vdd = vdd or float(numpy.max(data["v(ren)"]))
+    half = vdd / 2
+    start = rising_edges(time, data["v(ren)"], half)
+    if len(start) != 1:
+        raise ValueError(f"ren rises {len(start)} times, not once")
+    edges = rising_edges(time, data["v(clk)"], half)
+    edges = edges[edges > start[0]]
+    if len(edges) < ROWS:
+        raise ValueError(f"{len(edges)} clock edges after ren, {ROWS} needed")
+    period = float(numpy.median(numpy.diff(edges[:ROWS])))
+    if time[-1] < edges[ROWS - 1] + period / 2:
+        raise ValueError("the run ends before the last row's outputs settle")
+    rows = []
+    for row in range(ROWS):
+        settled = edges[row] + period / 2
+        before = edges[row] - 0.05 * period
+        volts = sample(time, data[f"v(int{row})"], before) - sample(time, data["v(sl)"], before)
+        amps = sample(time, data[f"i(vs{row})"], before)
+        kohm = volts / amps / 1e3 if amps > 0 else float("inf")
+        dout = int(sample(time, data["v(dout)"], settled) > half)
+        uflag = int(sample(time, data["v(uflag)"], settled) > half)
+        rows.append((row, written(row), dout, uflag, kohm))
+    return rows
+
+
+def errors(rows):
+    """Wrong dout on defined cells and wrong uflag on every cell."""
+    count = 0
+    for row, value, dout, uflag, _ in rows:
+        undefined = row in UNDEFINED_ROWS
+        count += int(uflag != undefined)
+        count += int(not undefined and dout != value)
+    return count
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        rows = decode(load(os.path.join(folder, "read.dat")))
+    except (OSError, ValueError, KeyError) as problem:
+        print(f"readout: {problem}", file=sys.stderr)
+        return 1
+    for row, value, dout, uflag, kohm in rows:
+        state = "undefined" if row in UNDEFINED_ROWS else "defined"
+        print(f"* row {row:2d} {state:9s} written {value} dout {dout} uflag {uflag} {kohm:9.2f} kOhm")
+    for row, value, dout, uflag, kohm in rows:
+        print(f"row{row}_kohm = {kohm:.4g}")
+    print(f"errors = {errors(rows)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,87 @@
+rapwin power-up settling
+.include ../spice/column.sp
+.include harness.sp
+
+* supplies ramp together in 100 ns, ren rises at the end of the ramp and row 1 is read every period
+vrange range_b_i 0 {range_b*vdd}
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vdrv vdrv 0 pwl(0 0 {tramp} {vdd})
+.param range_b=0
+.param tramp=100n tper={50n+50n*range_b} tstop=4u
+.csparam tenable={tramp}
+.csparam tper={tper}
+.csparam tstop={tstop}
+.csparam vdd_level={vdd}
+
+vren ren_i 0 pwl(0 0 {tramp} 0 {tramp+0.1n} {vdd})
+vclk clk_i 0 pulse(0 {vdd} {tramp+tper} 100p 100p {tper/2-100p} {tper})
+va0 a0_i 0 pwl(0 0 {tramp} 0 {tramp+0.1n} {vdd})
+va1 a1_i 0 0
+va2 a2_i 0 0
+va3 a3_i 0 0
+vwe we_i 0 0
+vwd wd_i 0 0
+
+* row 1 holds an undefined cell, so a right read raises uflag and keeps dout low
+rc0 int0 sl {6k*(1+4*range_b)}
+rc1 int1 sl {35k*(1+4*range_b)}
+rc2 int2 sl 1meg
+rc3 int3 sl 1meg
+rc4 int4 sl 1meg
+rc5 int5 sl 1meg
+rc6 int6 sl 1meg
+rc7 int7 sl 1meg
+rc8 int8 sl 1meg
+rc9 int9 sl 1meg
+rc10 int10 sl 1meg
+rc11 int11 sl 1meg
+rc12 int12 sl 1meg
+rc13 int13 sl 1meg
+rc14 int14 sl 1meg
+rc15 int15 sl 1meg
+
+.control
+set num_threads=1
+let cross_up = 0
+let cross_down = 0
+tran 1n $&tstop
+let vhalf = vdd_level/2
+let settled = tenable
+foreach node xcol.bl xcol.xread.vlo xcol.xread.vhi
+  meas tran final find v($node) at=$&tstop
+  let upper = 1.01*final
+  let lower = 0.99*final
+  let last = tenable
+  meas tran cross_up when v($node)=$&upper cross=last
+  if cross_up gt last
+    let last = cross_up
+  end
+  meas tran cross_down when v($node)=$&lower cross=last
+  if cross_down gt last
+    let last = cross_down
+  end
+  echo "* $node final $&final V, last outside 1 % at $&last s"
+  if last gt settled
+    let settled = last
+  end
+  let cross_up = 0
+  let cross_down = 0
+end
+let edge = tenable + tper
+let wrong = 0
+while edge lt tstop - tper
+  let ts = edge + tper/2
+  meas tran qd find v(dout) at=$&ts
+  meas tran qu find v(uflag) at=$&ts
+  if (qd gt vhalf) + (qu lt vhalf) gt 0
+    let wrong = edge
+  end
+  let edge = edge + tper
+end
+if wrong gt settled
+  let settled = wrong
+end
+let settle_us = (settled - tenable)*1e6
+print settle_us
+.endc
+.end

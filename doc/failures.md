@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a failure met while building the column, with its cause and the fix that the design now carries.
+
+## Column
+
+**Writes disturbed the cells of other rows.** In the first pattern read at tt, every row written 0 except the last read 26 kOhm instead of about 430 kOhm, and later an undefined row written 1 read HRS. Each access device leaves its cell node floating while its word line is off. During a reset the source line rises to vdd and the floating nodes follow it through their cells. When the source line then fell in under a nanosecond, the nodes of HRS rows stayed high and their cells saw up to 1.5 V in the set direction. The rising edge did the same in the reset direction to undefined cells, which the bench cell resets in under a nanosecond. The source line now falls on a weak ramp sink after a reset (about 4 uA in range B and 16 uA in range A) and its strong pull-down stays off until the next read or write. Both the source line and the bitline now rise at a slew set by a Miller capacitor on the gate of their PMOS driver.
+
+**Tying BL to SL and turning every row on did not stop the disturb.** An earlier fix raised BL to meet SL after a reset and turned every word line on before both fell. The NMOS access devices cannot pull a node near vdd down while BL is also near vdd, so the nodes stayed high as SL fell, and the word lines rising coupled them 0.5 V above SL. That sequence was removed in favour of the slewed drivers.
+
+**The ramp after a reset was too slow in range B.** The sink of 1 uA took over 200 ns on a source line of some 360 fF, so the next write snapped it down from 1.2 V. The sink is now 4 uA in range B.
+
+**The slewed reset stopped ngspice.** With the source line rising at 10 mV/ns, the reset of the selected LRS cell ended the run with "Timestep too small" when the cell snapped from 87 uA to 6 uA. The bench cell's reset was 300 times faster than needed and abrupt.
+
+## Tools and benches
+
+**dlygate4sd3_1 stops ngspice at ss and -40 C.** The kit's pfet_01v8_hvt bin inside that cell fails BSIM4's parameter check there. The delay chains use clkdlybuf4s50_1.
+
+**xschem wrote a commented-out subcircuit.** With two --tcl options only the last is kept. The Makefile passes both settings in one.
+
+**One W=20 bias diode mirrored badly into W=2 units.** The narrow-width effect left each W=2 L=8 copy at 0.19 to 0.22 uA instead of 0.252 uA. The bleed bias diode is ten separate W=2 L=8 units.
+
+**Column runs were slow.** ngspice takes the transient step as the largest step, so 0.1 ns steps made a 3 us pattern read take five minutes. The benches step at 1 ns, which moved the load node by 0.3 mV in a test read. alterparam with reset expands the whole netlist again (15 s for the column), so searches alter the cell resistors and clock sources in place.
+
+## Cell
+
+**State not pinned at the transient's operating point.** OpenVAF's analysis("static") is false in the operating point that ngspice runs before a transient, so a biased cell drifted at t = 0. The pin is keyed on the simulation time instead.
+
+**SET stalled near 5.5 kOhm at 0.6 V and -40 C.** In LRS the series line takes most of the voltage, so the oxide field collapsed. A larger filament thermal resistance lets Joule heating finish the SET.
+
+**Undefined cells moved about 25 % over temperature.** The Schottky barrier's thermal activation caused it. A disc mobility falling with temperature brings them to 35 to 39 kOhm.
+
+## Clamp and mirror
+
+**OTA input pair in triode.** With a 5 uA lvt pair and a standard NMOS load, the pair's drain-source voltage was 0.1 to 0.2 V and the offset 3 to 40 mV. The pair's body is tied to vdd and the load is nfet_01v8_lvt.
+
+**Range B offset.** Keeping the output stage at full current in range B gave up to 40 mV of offset at fs. The output stage current now follows the tail.
+
+**Range B phase margin.** A nulling resistor below 1/gm of the output stage at its range B current put a right-half-plane zero in, for 52 degrees at ff. It is now about 19 kOhm.
+
+## Comparator
+
+**Latch kick above 1 mV.** Common-mode kick from the latch reached the preamp outputs and coupled back through the input pair. Off NMOS overlap capacitors driven from clkb cancel most of it at tt, ss and sf. At ff and fs the fully steered preamp drain pushes the input device into triode and the kick reaches 4.5 to 5 mV; that is still open.
+
+**Preamp gain of 2 to 3.** The lvt input device reaches only 17 to 20 per volt of gm/Id, so resistor loads cap the gain near gm/Id times the output voltage. The outputs were raised to about 0.32 V for a gain of 5.35 at tt.
