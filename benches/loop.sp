@@ -1,45 +1,22 @@
 rapwin clamp loop gain, worst over cell currents from 0 to 40 uA
+.include ../spice/column.sp
 
 .param range_b=0
 
 * supply, range, bandgap through its buffer
 vdd vdd 0 {vdd}
 vrange rngb 0 {range_b*vdd}
-vwr wr 0 0
 vbgs vbg_s 0 {vbg}
 rbg vbg_s vbg 1k
 
-* bias as the reference block makes it
-ibp vbp 0 2.52u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-ibn vdd vbnb 2.52u
-xbn0 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn1 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn2 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn3 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn4 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn5 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn6 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn7 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn8 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-xbn9 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
-
-* clamp and mirror, loop broken between og and fg
-xclamp vdd 0 vbg bl fd og fg wr rngb vbp vbnb clamp
-xmirror vdd 0 fd load rngb vbnb mirror
+* the read path, loop broken between the OTA output and the follower gate
+xread vdd 0 vbg iref bl 0 rngb 0 0 0 dout uflag vbp vbnb og fg readpath
 vprobe fg og dc 0 ac 1
 iprobe 0 og dc 0 ac 0
-
-* load stand-in, nine 16 kOhm units
-xrl0 load rl1 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl1 rl1 rl2 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl2 rl2 rl3 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl3 rl3 rl4 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl4 rl4 rl5 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl5 rl5 rl6 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl6 rl6 rl7 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl7 rl7 rl8 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
-xrl8 rl8 0 0 sky130_fd_pr__res_high_po_0p69 L=33 mult=1
+iiref iref 0 2.52u
+riref iref 0 100meg
+xldout dout 0 0 vdd vdd dout_l sky130_fd_sc_hd__buf_1
+xluflag uflag 0 0 vdd vdd uflag_l sky130_fd_sc_hd__buf_1
 
 * bitline wire, access devices and cell stand-ins, row 0 selected
 cbl bl 0 60f
@@ -76,13 +53,20 @@ rcell14 int14 sl 6k
 xacc15 bl 0 int15 0 sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
 rcell15 int15 sl 6k
 
-* source line held by the write driver
-xsl sl vdd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nf=1
+* source line held by the write driver in read
+xwdrv vdd 0 bl sl 0 0 0 vdd rngb vbnb wdrv
+csl sl 0 30f
 
 .control
 set num_threads=1
 let pm_worst = 360
 let ugf_worst = 0
+let nocross = 0
+let k = 0
+let last = 0
+let w = 0
+let ugf = 0
+let pm = 0
 
 * open cell, then 0.1, 1, 4, 10 and 40 uA at 0.2 V
 foreach rc 1e12 2e6 200e3 50e3 20e3 5e3
@@ -105,24 +89,30 @@ foreach rc 1e12 2e6 200e3 50e3 20e3 5e3
   * first crossing of unity gain
   let k = 1
   let last = length(mag) - 1
-  while k < last
-    if mag[k] < 1
+  while k lt last
+    if mag[k] lt 1
       break
     end
     let k = k + 1
+  end
+  if mag[k] ge 1
+    echo "* rcell $rc: no unity-gain crossing below 1 GHz"
+    let nocross = 1
   end
   let w = (0 - log10(mag[k-1]))/(log10(mag[k]) - log10(mag[k-1]))
   let ugf = 10^(log10(frequency[k-1]) + w*(log10(frequency[k]) - log10(frequency[k-1])))
   let pm = 180 + phase[k-1] + w*(phase[k] - phase[k-1])
   echo rcell $rc ugf_hz $&ugf pm $&pm
-  if pm < pm_worst
+  if pm lt pm_worst
     let pm_worst = pm
     let ugf_worst = ugf
   end
 end
 
-echo pm_deg = $&pm_worst
-let ugf_mhz = ugf_worst/1e6
-echo ugf_mhz = $&ugf_mhz
+if nocross eq 0
+  echo pm_deg = $&pm_worst
+  let ugf_mhz = ugf_worst/1e6
+  echo ugf_mhz = $&ugf_mhz
+end
 .endc
 .end

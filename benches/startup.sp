@@ -7,7 +7,7 @@ vrange range_b_i 0 {range_b*vdd}
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vdrv vdrv 0 pwl(0 0 {tramp} {vdd})
 .param range_b=0
-.param tramp=100n tper={50n+50n*range_b} tstop=4u
+.param tramp=100n tper={50n+50n*range_b} tstop=3u
 .csparam tenable={tramp}
 .csparam tper={tper}
 .csparam tstop={tstop}
@@ -46,9 +46,10 @@ let cross_up = 0
 let cross_down = 0
 tran 1n $&tstop
 let vhalf = vdd_level/2
+let tfinal = tstop - 2n
 let settled = tenable
 foreach node xcol.bl xcol.xread.vlo xcol.xread.vhi
-  meas tran final find v($node) at=$&tstop
+  meas tran final find v($node) at=$&tfinal
   let upper = 1.01*final
   let lower = 0.99*final
   let last = tenable

@@ -97,7 +97,7 @@ xen ren we vss vss vdd vdd en sky130_fd_sc_hd__or2_1
 xclock vdd vss clk ren cclk dclk rst clockgen
 xwrite vdd vss ren we wd fo blh bll slh sll writectl
 xdecode vdd vss a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 decoder
-xread vdd vss vbg iref bl fo rngb cclk dclk rst dout uflag vbp vbnb readpath
+xread vdd vss vbg iref bl fo rngb cclk dclk rst dout uflag vbp vbnb gate gate readpath
 xwdrv vdd vss bl sl blh bll slh sll rngb vbnb wdrv
 
 * access devices, W=7 keeps the drop at 40 uA near 12 mV and passes set current as a follower

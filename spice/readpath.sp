@@ -1,8 +1,8 @@
 
-.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst dout uflag vbp vbnb
+.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst dout uflag vbp vbnb og fg
 
-* clamp and mirror
-xclamp vdd vss vbg bl fd gate gate wr rngb vbp vbnb clamp
+* clamp and mirror, og and fg tied by the level above
+xclamp vdd vss vbg bl fd og fg wr rngb vbp vbnb clamp
 xmirror vdd vss fd load rngb vbnb mirror
 
 * reference string, load and bias

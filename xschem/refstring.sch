@@ -124,85 +124,81 @@ C {lab_pin.sym} 100 1070 0 0 {name=l_MRST_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1040 0 0 {name=l_MRST_b sig_type=std_logic lab=vss}
 T {discharges about 100 fF in under 1 ns} 40 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1040 0 0 {name=MBL L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1070 0 0 {name=l_MBL_d sig_type=std_logic lab=bl1}
+C {lab_pin.sym} 360 1070 0 0 {name=l_MBL_d sig_type=std_logic lab=vbnb}
 C {lab_pin.sym} 320 1040 0 0 {name=l_MBL_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 360 1010 0 0 {name=l_MBL_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 1040 0 0 {name=l_MBL_b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=MBLC L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 0 {name=l_MBLC_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 580 1040 0 0 {name=l_MBLC_g sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 620 1010 0 0 {name=l_MBLC_s sig_type=std_logic lab=bl1}
-C {lab_pin.sym} 620 1040 0 0 {name=l_MBLC_b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 860 1040 0 0 {name=MBND0 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 1010 0 0 {name=l_MBND0_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 840 1040 0 0 {name=l_MBND0_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 880 1070 0 0 {name=l_MBND0_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 1040 0 0 {name=l_MBND0_b sig_type=std_logic lab=vss}
-T {ten separate units, one W=20 device misses the narrow-width effect of a W=2 copy} 820 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1040 0 0 {name=MBND1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 1010 0 0 {name=l_MBND1_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1100 1040 0 0 {name=l_MBND1_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1140 1070 0 0 {name=l_MBND1_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 1040 0 0 {name=l_MBND1_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1040 0 0 {name=MBND2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 1010 0 0 {name=l_MBND2_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1360 1040 0 0 {name=l_MBND2_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1400 1070 0 0 {name=l_MBND2_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 1040 0 0 {name=l_MBND2_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 80 1280 0 0 {name=MBND3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 100 1250 0 0 {name=l_MBND3_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 60 1280 0 0 {name=l_MBND3_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 100 1310 0 0 {name=l_MBND3_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 1280 0 0 {name=l_MBND3_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1280 0 0 {name=MBND4 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1250 0 0 {name=l_MBND4_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 320 1280 0 0 {name=l_MBND4_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 360 1310 0 0 {name=l_MBND4_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1280 0 0 {name=l_MBND4_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MBND5 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1250 0 0 {name=l_MBND5_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 580 1280 0 0 {name=l_MBND5_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 620 1310 0 0 {name=l_MBND5_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1280 0 0 {name=l_MBND5_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 1280 0 0 {name=MBND6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 1250 0 0 {name=l_MBND6_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 840 1280 0 0 {name=l_MBND6_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 880 1310 0 0 {name=l_MBND6_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 1280 0 0 {name=l_MBND6_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1280 0 0 {name=MBND7 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 1250 0 0 {name=l_MBND7_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1100 1280 0 0 {name=l_MBND7_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1140 1310 0 0 {name=l_MBND7_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 1280 0 0 {name=l_MBND7_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1280 0 0 {name=MBND8 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 1250 0 0 {name=l_MBND8_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1360 1280 0 0 {name=l_MBND8_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1400 1310 0 0 {name=l_MBND8_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 1280 0 0 {name=l_MBND8_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 80 1520 0 0 {name=MBND9 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 100 1490 0 0 {name=l_MBND9_d sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 60 1520 0 0 {name=l_MBND9_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 100 1550 0 0 {name=l_MBND9_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 1520 0 0 {name=l_MBND9_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 1520 0 0 {name=MCBS L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 1490 0 0 {name=l_MCBS_d sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 320 1520 0 0 {name=l_MCBS_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 360 1550 0 0 {name=l_MCBS_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1520 0 0 {name=l_MCBS_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1520 0 0 {name=MCB L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1550 0 0 {name=l_MCB_d sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 580 1520 0 0 {name=l_MCB_g sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 620 1490 0 0 {name=l_MCB_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1520 0 0 {name=l_MCB_b sig_type=std_logic lab=vdd}
-T {W/L 1/16 of the diode for about 4 times its overdrive} 560 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 1520 0 0 {name=MBPS L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 1490 0 0 {name=l_MBPS_d sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 840 1520 0 0 {name=l_MBPS_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 880 1550 0 0 {name=l_MBPS_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 1520 0 0 {name=l_MBPS_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 1520 0 0 {name=MBP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 1550 0 0 {name=l_MBP_d sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1100 1520 0 0 {name=l_MBP_g sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1140 1490 0 0 {name=l_MBP_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 1520 0 0 {name=l_MBP_b sig_type=std_logic lab=vdd}
-T {unit W=4 L=1 copies carry 2.52 uA} 1080 1570 0 0 0.2 0.2 {}
+T {no cascode, so the bias starts at power-up without help} 300 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MBND0 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 0 {name=l_MBND0_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 580 1040 0 0 {name=l_MBND0_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 620 1070 0 0 {name=l_MBND0_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1040 0 0 {name=l_MBND0_b sig_type=std_logic lab=vss}
+T {ten separate units, one W=20 device misses the narrow-width effect of a W=2 copy} 560 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 1040 0 0 {name=MBND1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1010 0 0 {name=l_MBND1_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 840 1040 0 0 {name=l_MBND1_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 880 1070 0 0 {name=l_MBND1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1040 0 0 {name=l_MBND1_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1040 0 0 {name=MBND2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1010 0 0 {name=l_MBND2_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1100 1040 0 0 {name=l_MBND2_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1140 1070 0 0 {name=l_MBND2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 1040 0 0 {name=l_MBND2_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1040 0 0 {name=MBND3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 1010 0 0 {name=l_MBND3_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1360 1040 0 0 {name=l_MBND3_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1400 1070 0 0 {name=l_MBND3_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1040 0 0 {name=l_MBND3_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 80 1280 0 0 {name=MBND4 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 1250 0 0 {name=l_MBND4_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 60 1280 0 0 {name=l_MBND4_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 100 1310 0 0 {name=l_MBND4_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 1280 0 0 {name=l_MBND4_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1280 0 0 {name=MBND5 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1250 0 0 {name=l_MBND5_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 320 1280 0 0 {name=l_MBND5_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 360 1310 0 0 {name=l_MBND5_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1280 0 0 {name=l_MBND5_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MBND6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1250 0 0 {name=l_MBND6_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 580 1280 0 0 {name=l_MBND6_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 620 1310 0 0 {name=l_MBND6_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1280 0 0 {name=l_MBND6_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 860 1280 0 0 {name=MBND7 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1250 0 0 {name=l_MBND7_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 840 1280 0 0 {name=l_MBND7_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 880 1310 0 0 {name=l_MBND7_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1280 0 0 {name=l_MBND7_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1280 0 0 {name=MBND8 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1250 0 0 {name=l_MBND8_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1100 1280 0 0 {name=l_MBND8_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1140 1310 0 0 {name=l_MBND8_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 1280 0 0 {name=l_MBND8_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1280 0 0 {name=MBND9 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 1250 0 0 {name=l_MBND9_d sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1360 1280 0 0 {name=l_MBND9_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1400 1310 0 0 {name=l_MBND9_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1280 0 0 {name=l_MBND9_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 80 1520 0 0 {name=MCBS L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 1490 0 0 {name=l_MCBS_d sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 60 1520 0 0 {name=l_MCBS_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 100 1550 0 0 {name=l_MCBS_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 1520 0 0 {name=l_MCBS_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1520 0 0 {name=MCB L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1550 0 0 {name=l_MCB_d sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 320 1520 0 0 {name=l_MCB_g sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 360 1490 0 0 {name=l_MCB_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 1520 0 0 {name=l_MCB_b sig_type=std_logic lab=vdd}
+T {W/L 1/16 of the diode for about 4 times its overdrive} 300 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1520 0 0 {name=MBPS L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1490 0 0 {name=l_MBPS_d sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 580 1520 0 0 {name=l_MBPS_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 620 1550 0 0 {name=l_MBPS_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1520 0 0 {name=l_MBPS_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 860 1520 0 0 {name=MBP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1550 0 0 {name=l_MBP_d sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 840 1520 0 0 {name=l_MBP_g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 880 1490 0 0 {name=l_MBP_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1520 0 0 {name=l_MBP_b sig_type=std_logic lab=vdd}
+T {unit W=4 L=1 copies carry 2.52 uA} 820 1570 0 0 0.2 0.2 {}
