@@ -6,7 +6,7 @@ rapwin range A pattern read
 vrange range_b_i 0 {range_b*vdd}
 
 .param range_b=0
-.param tr=50n twe=120n tw={twe+25n} tw0=100n
+.param tr=50n twe=100n tw={twe+100n} tw0=100n
 .param tread={tw0+16*tw+30n}
 .csparam tstop={tread+17*tr}
 

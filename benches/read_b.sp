@@ -6,7 +6,7 @@ rapwin range B pattern read
 vrange range_b_i 0 {range_b*vdd}
 
 .param range_b=1
-.param tr=100n twe=120n tw={twe+25n} tw0=100n
+.param tr=100n twe=300n tw={twe+200n} tw0=100n
 .param tread={tw0+16*tw+30n}
 .csparam tstop={tread+17*tr}
 

@@ -117,32 +117,43 @@ C {lab_pin.sym} 360 770 0 0 {name=l_MSGDB_d sig_type=std_logic lab=sgd}
 C {lab_pin.sym} 320 800 0 0 {name=l_MSGDB_g sig_type=std_logic lab=vbnb}
 C {lab_pin.sym} 360 830 0 0 {name=l_MSGDB_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 800 0 0 {name=l_MSGDB_b sig_type=std_logic lab=vss}
-T {four bleed units, sl rises near 10 mV/ns so the floating cell nodes of undefined rows keep up} 300 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MSLLN L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l_MSLLN_d sig_type=std_logic lab=sl}
-C {lab_pin.sym} 580 800 0 0 {name=l_MSLLN_g sig_type=std_logic lab=sll}
-C {lab_pin.sym} 620 830 0 0 {name=l_MSLLN_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 800 0 0 {name=l_MSLLN_b sig_type=std_logic lab=vss}
-T {under 30 Ohm, the sl path in read stays under 75 Ohm} 560 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 800 0 0 {name=MSLLP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 830 0 0 {name=l_MSLLP_d sig_type=std_logic lab=sl}
-C {lab_pin.sym} 840 800 0 0 {name=l_MSLLP_g sig_type=std_logic lab=sll_b}
-C {lab_pin.sym} 880 770 0 0 {name=l_MSLLP_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 800 0 0 {name=l_MSLLP_b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 800 0 0 {name=MRMPB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 770 0 0 {name=l_MRMPB_d sig_type=std_logic lab=sl}
-C {lab_pin.sym} 1100 800 0 0 {name=l_MRMPB_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1140 830 0 0 {name=l_MRMPB_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 800 0 0 {name=l_MRMPB_b sig_type=std_logic lab=vss}
-T {sl falls near 11 mV/ns in range B, so the floating cell nodes of HRS rows keep up} 1080 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 800 0 0 {name=MRMPA L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 770 0 0 {name=l_MRMPA_d sig_type=std_logic lab=rmpa}
-C {lab_pin.sym} 1360 800 0 0 {name=l_MRMPA_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 1400 830 0 0 {name=l_MRMPA_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 800 0 0 {name=l_MRMPA_b sig_type=std_logic lab=vss}
-T {near 44 mV/ns in range A} 1340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 80 1040 0 0 {name=MRMSA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 100 1010 0 0 {name=l_MRMSA_d sig_type=std_logic lab=sl}
-C {lab_pin.sym} 60 1040 0 0 {name=l_MRMSA_g sig_type=std_logic lab=rngb_b}
-C {lab_pin.sym} 100 1070 0 0 {name=l_MRMSA_s sig_type=std_logic lab=rmpa}
-C {lab_pin.sym} 100 1040 0 0 {name=l_MRMSA_b sig_type=std_logic lab=vss}
+T {four bleed units, sl rises near 10 mV/ns in range B so the floating cell nodes of undefined rows keep up} 300 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MSGDA L=8 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l_MSGDA_d sig_type=std_logic lab=sgda}
+C {lab_pin.sym} 580 800 0 0 {name=l_MSGDA_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 620 830 0 0 {name=l_MSGDA_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l_MSGDA_b sig_type=std_logic lab=vss}
+T {twelve more units in range A, near 40 mV/ns} 560 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 800 0 0 {name=MSGDAS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 770 0 0 {name=l_MSGDAS_d sig_type=std_logic lab=sgd}
+C {lab_pin.sym} 840 800 0 0 {name=l_MSGDAS_g sig_type=std_logic lab=rngb_b}
+C {lab_pin.sym} 880 830 0 0 {name=l_MSGDAS_s sig_type=std_logic lab=sgda}
+C {lab_pin.sym} 880 800 0 0 {name=l_MSGDAS_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 800 0 0 {name=MSLLN L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 770 0 0 {name=l_MSLLN_d sig_type=std_logic lab=sl}
+C {lab_pin.sym} 1100 800 0 0 {name=l_MSLLN_g sig_type=std_logic lab=sll}
+C {lab_pin.sym} 1140 830 0 0 {name=l_MSLLN_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 800 0 0 {name=l_MSLLN_b sig_type=std_logic lab=vss}
+T {under 30 Ohm, the sl path in read stays under 75 Ohm} 1080 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 800 0 0 {name=MSLLP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 830 0 0 {name=l_MSLLP_d sig_type=std_logic lab=sl}
+C {lab_pin.sym} 1360 800 0 0 {name=l_MSLLP_g sig_type=std_logic lab=sll_b}
+C {lab_pin.sym} 1400 770 0 0 {name=l_MSLLP_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 800 0 0 {name=l_MSLLP_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 80 1040 0 0 {name=MRMPB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 1010 0 0 {name=l_MRMPB_d sig_type=std_logic lab=sl}
+C {lab_pin.sym} 60 1040 0 0 {name=l_MRMPB_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 100 1070 0 0 {name=l_MRMPB_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 1040 0 0 {name=l_MRMPB_b sig_type=std_logic lab=vss}
+T {sl falls near 11 mV/ns in range B, so the floating cell nodes of HRS rows keep up} 40 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1040 0 0 {name=MRMPA L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1010 0 0 {name=l_MRMPA_d sig_type=std_logic lab=rmpa}
+C {lab_pin.sym} 320 1040 0 0 {name=l_MRMPA_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 360 1070 0 0 {name=l_MRMPA_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 1040 0 0 {name=l_MRMPA_b sig_type=std_logic lab=vss}
+T {near 44 mV/ns in range A} 300 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MRMSA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 0 {name=l_MRMSA_d sig_type=std_logic lab=sl}
+C {lab_pin.sym} 580 1040 0 0 {name=l_MRMSA_g sig_type=std_logic lab=rngb_b}
+C {lab_pin.sym} 620 1070 0 0 {name=l_MRMSA_s sig_type=std_logic lab=rmpa}
+C {lab_pin.sym} 620 1040 0 0 {name=l_MRMSA_b sig_type=std_logic lab=vss}
