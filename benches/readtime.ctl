@@ -49,8 +49,8 @@ foreach name lrs undefined hrs lrs_limit undefined_low undefined_high hrs_limit
     let mid = hi
     let step = 0
     let failed = 0
-    while step lt 8
-      let te = tf + mid
+    while step lt 7
+      let te = t0 + $mode*tper + mid
       let tstop = te + 2.6*tper
       let edges[0] = tf
       let edges[1] = te

@@ -44,12 +44,18 @@ rc15 int15 sl 1meg
 set num_threads=1
 let cross_up = 0
 let cross_down = 0
+let final = -1e9
+let broken = 0
 tran 1n $&tstop
 let vhalf = vdd_level/2
 let tfinal = tstop - 2n
 let settled = tenable
 foreach node xcol.bl xcol.xread.vlo xcol.xread.vhi
   meas tran final find v($node) at=$&tfinal
+  if final lt -1e8
+    echo "* $node has no final value"
+    let broken = 1
+  end
   let upper = 1.01*final
   let lower = 0.99*final
   let last = tenable
@@ -67,6 +73,7 @@ foreach node xcol.bl xcol.xread.vlo xcol.xread.vhi
   end
   let cross_up = 0
   let cross_down = 0
+  let final = -1e9
 end
 let edge = tenable + tper
 let wrong = 0
@@ -75,7 +82,7 @@ while edge lt tstop - tper
   meas tran qd find v(dout) at=$&ts
   meas tran qu find v(uflag) at=$&ts
   if (qd gt vhalf) + (qu lt vhalf) gt 0
-    let wrong = edge
+    let wrong = edge + tper
   end
   let edge = edge + tper
 end
@@ -83,6 +90,8 @@ if wrong gt settled
   let settled = wrong
 end
 let settle_us = (settled - tenable)*1e6
-print settle_us
+if broken eq 0
+  print settle_us
+end
 .endc
 .end
