@@ -24,10 +24,11 @@ xrst renb pulse vss vss vdd vdd rst sky130_fd_sc_hd__or2_1
 .ends clockgen
 
 * write control
-* every write ends with bl at vss for 5 to 10 ns before the clamp takes bl back
+* every write ends with bl at vss for 5 to 10 ns before the clamp takes bl back; a read asked for in that time
+* waits with its word line off
 * after a reset sl is left to the weak ramp sink of the write driver until the next read or write, because
 * a fast fall would leave the floating cell nodes of the other rows high and set their cells
-.subckt writectl vdd vss ren we wd fo blh bll slh sll
+.subckt writectl vdd vss ren we wd wr fo blh bll slh sll
 xwr ren we vss vss vdd vdd wr sky130_fd_sc_hd__and2b_1
 xwdl wd wr vss vss vdd vdd wdl sky130_fd_sc_hd__dlxtp_1
 xwd1 wr vss vss vdd vdd wd1 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -53,9 +54,8 @@ xslh wdl wr vss vss vdd vdd slh sky130_fd_sc_hd__and2b_1
 xramp wdl ren we vss vss vdd vdd ramp sky130_fd_sc_hd__nor3_1
 xsll slh ramp vss vss vdd vdd sll sky130_fd_sc_hd__nor2_1
 
-* follower off and bl low
-xwex wr wed vss vss vdd vdd wex sky130_fd_sc_hd__or2_1
-xfo ren wex vss vss vdd vdd fo sky130_fd_sc_hd__and2b_1
+* follower off and bl low until the write end is over, even if ren rises first
+xfo wr wed vss vss vdd vdd fo sky130_fd_sc_hd__or2_1
 xbll blh fo vss vss vdd vdd bll sky130_fd_sc_hd__and2b_1
 .ends writectl
 
@@ -93,9 +93,10 @@ xwl15 en pl3 ph3 vss vss vdd vdd wl15 sky130_fd_sc_hd__and3_1
 
 .subckt column vdd vss ren we wd a0 a1 a2 a3 range_b clk iref vbg dout uflag int0 int1 int2 int3 int4 int5 int6 int7 int8 int9 int10 int11 int12 int13 int14 int15 sl
 xrng range_b vss vss vdd vdd rngb sky130_fd_sc_hd__buf_1
-xen ren we vss vss vdd vdd en sky130_fd_sc_hd__or2_1
+xenr fo ren vss vss vdd vdd enr sky130_fd_sc_hd__and2b_1
+xen wr enr vss vss vdd vdd en sky130_fd_sc_hd__or2_1
 xclock vdd vss clk ren cclk dclk rst clockgen
-xwrite vdd vss ren we wd fo blh bll slh sll writectl
+xwrite vdd vss ren we wd wr fo blh bll slh sll writectl
 xdecode vdd vss a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 decoder
 xread vdd vss vbg iref bl fo rngb cclk dclk rst dout uflag vbp vbnb gate gate readpath
 xwdrv vdd vss bl sl blh bll slh sll rngb vbnb wdrv
