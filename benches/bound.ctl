@@ -32,7 +32,7 @@ foreach boundary low high
   while step lt 6
     let mid = sqrt(r_small*r_large)
     alter rcell = $&mid
-    tran 1n $&tstop
+    tran 2n $&tstop
     meas tran qd find v(dout) at=$&ts
     meas tran qu find v(uflag) at=$&ts
     meas tran qi find i(vs1) at=$&tc

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 .param range_b=0
-.param t0=50n tper=50n rcell=35k rprev=6k
+.param t0=20n tper=50n rcell=35k rprev=6k
 .csparam t0={t0}
 .csparam tper={tper}
 .csparam vdd_level={vdd}

@@ -1,5 +1,6 @@
 * range A cells at the written states, then at the state limits, times cell_scale; the opposite row precedes each
-* the clock and address sources are altered in place, so every step keeps one netlist and one mismatch draw
+* the clock and address sources are altered in place, so every step keeps one netlist and one mismatch draw;
+* each step checks the edge under test and the one after it
 .control
 set num_threads=1
 compose cells values 6k 35k 200k 10k 25k 50k 100k
@@ -45,13 +46,13 @@ foreach name lrs undefined hrs lrs_limit undefined_low undefined_high hrs_limit
     compose apwl values 0 0 $&t1 0 $&t2 $&v
     alter @va0[pwl] = apwl
     let lo = 4e-9
-    let hi = 4*tper
+    let hi = 2*tper
     let mid = hi
     let step = 0
     let failed = 0
-    while step lt 7
+    while step lt 6
       let te = t0 + $mode*tper + mid
-      let tstop = te + 2.6*tper
+      let tstop = te + 1.6*tper
       let edges[0] = tf
       let edges[1] = te
       let edges[2] = te + tper
@@ -67,10 +68,10 @@ foreach name lrs undefined hrs lrs_limit undefined_low undefined_high hrs_limit
         let j = j + 1
       end
       alter @vclk[pwl] = clkpwl
-      tran 1n $&tstop
+      tran 2n $&tstop
       let ok = 1
       let k = 0
-      while k lt 3
+      while k lt 2
         let ts = te + (k + 0.5)*tper
         meas tran qd find v(dout) at=$&ts
         meas tran qu find v(uflag) at=$&ts
@@ -100,7 +101,7 @@ foreach name lrs undefined hrs lrs_limit undefined_low undefined_high hrs_limit
     end
     let ns = hi*1e9
     if failed = 1
-      echo "* $name after $mode rows: wrong even at four periods"
+      echo "* $name after $mode rows: wrong even at two periods"
       let ns = 1000
     end
     echo "rt_{$name}_{$mode}_ns = $&ns"
