@@ -42,39 +42,46 @@ rc15 int15 sl 1meg
 
 .control
 set num_threads=1
-let cross_up = 0
-let cross_down = 0
 let final = -1e9
 let broken = 0
+let value = 0
+let edge = 0
+let last = 0
+let ts = 0
+let step = 0
 tran 1n $&tstop
 let vhalf = vdd_level/2
 let tfinal = tstop - 2n
 let settled = tenable
+
+* bl must stay within 1 % of its final value; the taps only where the latches sample them, 0.5 ns
+* before each rising edge, because each edge kicks them for a few nanoseconds
+let step = 2n
 foreach node xcol.bl xcol.xread.vlo xcol.xread.vhi
   meas tran final find v($node) at=$&tfinal
   if final lt -1e8
     echo "* $node has no final value"
     let broken = 1
   end
-  let upper = 1.01*final
-  let lower = 0.99*final
   let last = tenable
-  meas tran cross_up when v($node)=$&upper cross=last
-  if cross_up gt last
-    let last = cross_up
+  let edge = tenable + step
+  while edge lt tstop - tper
+    let ts = edge - 0.5n
+    meas tran value find v($node) at=$&ts
+    if abs(value - final) gt 0.01*abs(final)
+      let last = edge + step
+    end
+    let edge = edge + step
   end
-  meas tran cross_down when v($node)=$&lower cross=last
-  if cross_down gt last
-    let last = cross_down
-  end
-  echo "* $node final $&final V, last outside 1 % at $&last s"
+  echo "* $node final $&final V, settled from $&last s"
   if last gt settled
     let settled = last
   end
-  let cross_up = 0
-  let cross_down = 0
   let final = -1e9
+  let step = tper
 end
+
+* reads right from the edge after the last wrong one
 let edge = tenable + tper
 let wrong = 0
 while edge lt tstop - tper

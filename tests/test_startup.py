@@ -5,7 +5,12 @@ import pytest
 import spicerun
 
 FAKE = spicerun.ROOT / "tests/cases/fake_column_startup.sp"
-MAY_FAIL = ("cross_up", "cross_down")
+MAY_FAIL = ()
+
+
+def on_edges(tau, step):
+    """Settling to 1 %, seen on samples 0.5 ns before each step after enable."""
+    return step * math.ceil((tau * math.log(100) + 0.5e-9) / step) * 1e6
 
 
 def startup(tmp_path, **params):
@@ -20,7 +25,7 @@ def startup(tmp_path, **params):
 
 def test_slowest_node_sets_the_time(tmp_path):
     found, log = startup(tmp_path)
-    assert found["settle_us"] == pytest.approx(200e-9 * math.log(100) * 1e6, rel=0.03), log[-1500:]
+    assert found["settle_us"] == pytest.approx(on_edges(200e-9, 50e-9), abs=0.002), log[-1500:]
 
 
 def test_late_right_read_sets_the_time(tmp_path):
@@ -31,9 +36,9 @@ def test_late_right_read_sets_the_time(tmp_path):
 
 def test_each_node_in_turn(tmp_path):
     found, _ = startup(tmp_path, taubl="250n", taulo="50n", tauhi="50n")
-    assert found["settle_us"] == pytest.approx(250e-9 * math.log(100) * 1e6, rel=0.03)
+    assert found["settle_us"] == pytest.approx(on_edges(250e-9, 2e-9), abs=0.003)
     found, _ = startup(tmp_path, taubl="50n", taulo="50n", tauhi="300n")
-    assert found["settle_us"] == pytest.approx(300e-9 * math.log(100) * 1e6, rel=0.03)
+    assert found["settle_us"] == pytest.approx(on_edges(300e-9, 50e-9), abs=0.002)
 
 
 def test_a_missing_node_gives_no_figure(tmp_path):
