@@ -30,7 +30,9 @@ $(OSDI): cells/rapwin_cell.va
 # typical column read in both ranges, row by row
 read: build
 	signoff sim signoff/rapwin.toml read_a --corner tt
+	@grep '^\* row' build/signoff/rapwin.sim.read_a/spec/read_a/tt/post.log
 	signoff sim signoff/rapwin.toml read_b --corner tt
+	@grep '^\* row' build/signoff/rapwin.sim.read_b/spec/read_b/tt/post.log
 
 test: build
 	python3 -m pytest -q tests

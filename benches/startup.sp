@@ -48,7 +48,6 @@ let value = 0
 let edge = 0
 let last = 0
 let ts = 0
-let step = 0
 tran 1n $&tstop
 let vhalf = vdd_level/2
 let tfinal = tstop - 2n
@@ -56,29 +55,40 @@ let settled = tenable
 
 * bl must stay within 1 % of its final value; the taps only where the latches sample them, 0.5 ns
 * before each rising edge, because each edge kicks them for a few nanoseconds
-let step = 2n
-foreach node xcol.bl xcol.xread.vlo xcol.xread.vhi
+meas tran final find v(xcol.bl) at=$&tfinal
+if final lt -1e8
+  echo "* xcol.bl has no final value"
+  let broken = 1
+end
+let outside = abs(v(xcol.bl) - final) gt 0.01*abs(final)
+let last = vecmax(outside*time)
+echo "* xcol.bl final $&final V, settled from $&last s"
+if last gt settled
+  let settled = last
+end
+let final = -1e9
+
+foreach node xcol.xread.vlo xcol.xread.vhi
   meas tran final find v($node) at=$&tfinal
   if final lt -1e8
     echo "* $node has no final value"
     let broken = 1
   end
   let last = tenable
-  let edge = tenable + step
+  let edge = tenable + tper
   while edge lt tstop - tper
     let ts = edge - 0.5n
     meas tran value find v($node) at=$&ts
     if abs(value - final) gt 0.01*abs(final)
-      let last = edge + step
+      let last = edge + tper
     end
-    let edge = edge + step
+    let edge = edge + tper
   end
   echo "* $node final $&final V, settled from $&last s"
   if last gt settled
     let settled = last
   end
   let final = -1e9
-  let step = tper
 end
 
 * reads right from the edge after the last wrong one

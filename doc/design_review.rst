@@ -56,8 +56,10 @@ First review
    * - A read right after a SET disturbs the next row
      - A SET leaves BL near vdd; a read raised early puts 1.3 V on an HRS cell.
      - Minor
-     - Every write ends with BL at vss for 5 to 10 ns before the clamp takes BL back.
-     - Not built as its own bench yet (listed in signoff/pending as ``disturb_bench``).
+     - Every write ends with BL at vss for 5 to 10 ns before the clamp takes BL back, and a read asked for
+       in that time waits with its word line off.
+     - ``misuse`` bench (row ``misuse_read_after_set``): row 0 is set and the HRS row 1 is read 5 ns after we
+       falls. The clamp needs about 150 ns to bring BL back to 0.2 V after a write (listed in signoff/pending).
    * - sf and fs skewed the other way in the kit's model files
      - The planned sf corner at 100 C was not the slow NMOS hot case.
      - Serious for coverage
@@ -68,7 +70,7 @@ First review
      - Minor
      - Each boundary is a bisection inside one ngspice run; the cell is altered in place, so the netlist is
        expanded once per sample.
-     - CI time printed by ``.ci/run``.
+     - CI time printed by ``.ci/run``: 86 minutes on 8 cores in the last clean-clone run, against the aim of 30 (listed in signoff/pending).
    * - Smaller systematic errors
      - iref copy without cascode, 0.35 um units, B leg dumping current in range A, uflag glitch, load swing.
      - Minor
@@ -131,3 +133,16 @@ Found while building
      - Serious
      - After a reset SL falls on a weak ramp sink, SL rises and BL rises at a slew set by a Miller capacitor.
      - read_a and read_b (every row's resistance after all writes).
+   * - The bias does not start at power-up
+     - startup at tt: with a cascoded bleed-bias copy, the cascode bias needed the bleed bias and the bleed bias
+       needed the cascode bias, so the read path stayed at zero current.
+     - Serious
+     - The bleed-bias copy has no cascode.
+     - ``startup`` in both ranges at every corner.
+   * - Bad inputs
+     - ren and we high together; a read 5 ns after a set; an address change in mid-read; reference current or
+       bandgap missing.
+     - Minor
+     - Writes are ignored while ren is high; the write end holds a read back; a missing reference current or
+       bandgap leaves BL low, so HRS cells read 0.
+     - ``misuse`` bench at tt (rows ``misuse_*``).

@@ -36,7 +36,7 @@ def test_late_right_read_sets_the_time(tmp_path):
 
 def test_each_node_in_turn(tmp_path):
     found, _ = startup(tmp_path, taubl="250n", taulo="50n", tauhi="50n")
-    assert found["settle_us"] == pytest.approx(on_edges(250e-9, 2e-9), abs=0.003)
+    assert found["settle_us"] == pytest.approx(on_edges(250e-9, 1e-9), abs=0.003)
     found, _ = startup(tmp_path, taubl="50n", taulo="50n", tauhi="300n")
     assert found["settle_us"] == pytest.approx(on_edges(300e-9, 50e-9), abs=0.002)
 

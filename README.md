@@ -16,9 +16,27 @@ A read clamp holds the selected cell at 0.2 V. A cascode mirror copies the cell 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/rapwin.toml BENCH` at the corner named, or from the run named in its row. The full table at every corner is in `build/signoff/rapwin/spec/table.md` after `make check`.
+Every figure below comes from the schematic, since no block is drawn yet, and from the `signoff run signoff/rapwin.toml` of `.ci/run` on a clean clone of this revision unless the row names another run. The full table at every corner is left in `build/signoff/rapwin/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Result (schematic) | Where |
+|---|---|---|---|
+| Pattern read, range A, typical | 0 errors | 0 errors; LRS 4.35, HRS 426, undefined 35.0 kOhm after writing | read_a at tt |
+| Pattern read, range A, corners | 0 errors | 0 at tt, ff, sf and fs; 2 at ss (undefined rows at 39 kOhm not flagged) | read_a |
+| Pattern read, range B, typical | 0 errors | 0 errors; LRS 21.7, HRS 2120, undefined 176 kOhm | read_b at tt |
+| Pattern read, range B, corners | 0 errors | 0 at tt, ss, sf and ff; 5 at fs (HRS rows after an LRS row flagged) | read_b |
+| Read time, range A, ss | 30 ns | 52 ns for the written states; 10 and 50 kOhm cells not right within two periods | readtime_a |
+| Read time, range B, ss | 100 ns | 84 ns for the written states, 120 ns for a 250 kOhm cell | readtime_b |
+| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192 to 208 mV over every corner and both ranges | vcell |
+| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | 3.68 uA mean at tt, 2.40 to 5.38 uA at ss | bound_a, 20 samples |
+| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | 20.6 uA mean at tt, 19.2 to 25.0 uA at ss | bound_a, 20 samples |
+| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | 0.417 uA mean at tt, 0.29 to 0.54 uA | bound_b, 20 samples |
+| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | 3.18 uA mean at tt, 2.87 to 3.48 uA | bound_b, 20 samples |
+| Clamp phase margin | 50 degrees | 51.4 degrees at worst (ff, range B), 83.7 or more in range A | loop |
+| Power-up settling | 2 us | 0.8 to 1.3 us in eight runs; the ss and fs runs in range B do not finish in their time limit | startup |
+| Supply current, tt, range A every 50 ns | 150 uA | 80.9 uA | power |
+| Model agreement, sequencer rows | | not built | |
+
+The boundaries sit off nominal because the load node carries about 190 fF of comparator input, so it settles with some 36 ns against a 50 ns read, and because the bleed copy at the load takes more than its share in range B. These are the next design steps, with the corners of the pattern read and the read time.
 
 ## Use
 
@@ -29,7 +47,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make` | Netlists the xschem leaves, compiles the bench cell, and runs the typical column read in both ranges, printing for each of the 16 rows the written value, dout and uflag |
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. CI_TIME
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. Its last run on a clean clone, on 8 cores, took 86 minutes against an aim of 30. The 200 boundary samples took most of it, and two power-up runs that hit their time limit took the rest. The power-up bench was made faster after that run.
 
 ## Files
 

@@ -12,6 +12,12 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **The slewed reset stopped ngspice.** With the source line rising at 10 mV/ns, the reset of the selected LRS cell ended the run with "Timestep too small" when the cell snapped from 87 uA to 6 uA. The bench cell's reset was 300 times faster than needed and abrupt.
 
+**The bias did not start at power-up.** The cascode bias of the reference came from a sink on the bleed bias, and the bleed bias came through a copy cascoded by that same bias, so the loop rested at zero current when vdd ramped. The bleed-bias copy has no cascode now.
+
+**A read right after a write cut the write end short.** The follower-off signal was gated by ren, so a read asked for 5 ns after we fell gave bl back to the clamp while it was still near vdd. The write end now runs to its end and the word line of the read waits for it.
+
+**The cell's reset stopped ngspice.** The slewed reset made the bench cell snap in a way that ngspice could not follow with trapezoidal integration, even after the cell's reset was made slower and smoother. Gear integration is set for every simulation in the configuration.
+
 ## Tools and benches
 
 **dlygate4sd3_1 stops ngspice at ss and -40 C.** The kit's pfet_01v8_hvt bin inside that cell fails BSIM4's parameter check there. The delay chains use clkdlybuf4s50_1.
@@ -19,6 +25,8 @@ Each entry is a failure met while building the column, with its cause and the fi
 **xschem wrote a commented-out subcircuit.** With two --tcl options only the last is kept. The Makefile passes both settings in one.
 
 **One W=20 bias diode mirrored badly into W=2 units.** The narrow-width effect left each W=2 L=8 copy at 0.19 to 0.22 uA instead of 0.252 uA. The bleed bias diode is ten separate W=2 L=8 units.
+
+**Measurement bugs.** The read-time search counted from a clock pulse placed 20 ns before ren, so every idle read time read 20 ns long; this was seen while writing its known-answer test. The power-up settle time was the edge of the last wrong read instead of the next edge, which its known-answer test caught. The boundary search had its two start values swapped, which a first run showed as an unbracketed boundary. The power-up bench first judged the comparator taps continuously, so the kick of every clock edge kept them outside 1 % for good; they are now sampled just before each edge, where the latches use them. Each is mended in the bench.
 
 **Column runs were slow.** ngspice takes the transient step as the largest step, so 0.1 ns steps made a 3 us pattern read take five minutes. The benches step at 1 ns, which moved the load node by 0.3 mV in a test read. alterparam with reset expands the whole netlist again (15 s for the column), so searches alter the cell resistors and clock sources in place.
 
