@@ -55,12 +55,10 @@ def expand(path, swaps, seen=()):
     return lines
 
 
-def run(deck, swaps, folder, params=None):
+def run(deck, swaps, folder):
     """Run the deck in folder and return the log; swaps maps an include as written to a file."""
     lines = expand(ROOT / deck, {name: Path(file) for name, file in swaps.items()})
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    if params:
-        body = "\n".join(f".param {name}={value}" for name, value in params.items()) + "\n" + body
     text = f"{lines[0]}\n{HEADER}\n{stdcells(body)}\n{body}\n.end\n"
     folder = Path(folder)
     (folder / "run.sp").write_text(text)
@@ -72,13 +70,10 @@ def run(deck, swaps, folder, params=None):
 ERRORS = re.compile(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.I | re.M)
 
 
-def figures(log, may_fail=()):
-    """The name = number lines of a log, the last value of each name; a log with an ngspice error has none,
-    except a failed measure that the bench expects (its may_fail)."""
-    for line in log.splitlines():
-        expected = re.match(r"\s*Error: measure\s+(\S+)", line)
-        if ERRORS.search(line) and not (expected and expected[1] in may_fail):
-            return {}
+def figures(log):
+    """The name = number lines of a log, the last value of each name; a log with an ngspice error has none."""
+    if ERRORS.search(log):
+        return {}
     found = {}
     for line in log.splitlines():
         match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)

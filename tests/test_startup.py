@@ -5,7 +5,6 @@ import pytest
 import spicerun
 
 FAKE = spicerun.ROOT / "tests/cases/fake_column_startup.sp"
-MAY_FAIL = ()
 
 
 def on_edges(tau, step):
@@ -20,7 +19,7 @@ def startup(tmp_path, **params):
     text = text.replace(".param taubl=100n taulo=200n tauhi=150n tright=420n", ".param " + " ".join(f"{k}={v}" for k, v in values.items()))
     fake.write_text(text)
     log = spicerun.run("benches/startup.sp", {"../spice/column.sp": fake}, tmp_path)
-    return spicerun.figures(log, MAY_FAIL), log
+    return spicerun.figures(log), log
 
 
 def test_slowest_node_sets_the_time(tmp_path):
@@ -45,5 +44,5 @@ def test_a_missing_node_gives_no_figure(tmp_path):
     fake = tmp_path / "fake.sp"
     fake.write_text(FAKE.read_text().replace("xread vdd vss ren fakeread", "* no read path"))
     log = spicerun.run("benches/startup.sp", {"../spice/column.sp": fake}, tmp_path)
-    assert "settle_us" not in spicerun.figures(log, MAY_FAIL)
+    assert "settle_us" not in spicerun.figures(log)
     assert "settle_us" not in log.split("has no final value")[-1]
