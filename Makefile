@@ -3,8 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := clamp mirror refstring comparator wdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN := clamp mirror comparator
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OSDI := build/cells/rapwin_cell.osdi
 CONFIGS := $(wildcard signoff/*.toml)
@@ -14,7 +13,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build read
 
-build: netlists cell
+build: netlists cell layouts
 
 netlists: $(NETLISTS)
 

@@ -1,4 +1,5 @@
-* each boundary is bisected on the cell resistance, in log steps, over reads at the bench period;
+* each boundary is bisected on the cell resistance, in five log steps from 45 % below to 45 % above nominal
+* (3 % resolution), over reads at the bench period;
 * the cells are altered in place, so every step keeps one netlist and one mismatch draw
 * row 0 holds the opposite state and is read first, so the mirror and load start away from the decision
 .control
@@ -18,8 +19,8 @@ let current_below = 0
 let current_above = 0
 let result = 0
 let rp = 0
-compose small values 25k 6k
-compose large values 200k 33k
+compose small values 48k 11k
+compose large values 130k 29k
 compose opposite values 6k 1meg
 foreach boundary low high
   let r_small = small[index]*cell_scale
@@ -29,7 +30,7 @@ foreach boundary low high
   let current_below = 0
   let current_above = 0
   let step = 0
-  while step lt 6
+  while step lt 5
     let mid = sqrt(r_small*r_large)
     alter rcell = $&mid
     tran 2n $&tstop

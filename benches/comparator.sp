@@ -5,8 +5,6 @@
 * supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
-vdd_lo vdd_lo vdd 0
-vdd_hi vdd_hi vdd 0
 ibias vbp 0 2.52u
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -19,8 +17,8 @@ rtap_hi tap_hi inm_hi 144k
 ctap_hi inm_hi 0 2p
 
 * load node
-* Each input is held for six clocks because the two preamps load the node with
-* about 190 fF, so it settles with a time constant near 28 ns.
+* Each input is held for six clocks, so the node settles through 144 kOhm before the
+* decisions that are checked.
 iload 0 inp pwl(
 + 0n {vlo/rload} 30n {vlo/rload} 30.1n {(vlo+2m)/rload}
 + 330n {(vlo+2m)/rload} 330.1n {(vlo-2m)/rload} 630n {(vlo-2m)/rload}
@@ -51,21 +49,19 @@ xreset inp reset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 vclock clock_in 0 pulse(0 {vdd} 25n 100p 100p 24.9n 50n)
 xbuffer clock_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* window pair
-xlo vdd_lo vss inp inm_lo clk vbp outp_lo outn_lo comparator
-xhi vdd_hi vss inp inm_hi clk vbp outp_hi outn_hi comparator
+* window comparator
+vdd_window vdd_window vdd 0
+xwindow vdd_window vss inp inm_lo inm_hi clk vbp outp_lo outp_hi comparator
 cp_lo outp_lo 0 10f
-cn_lo outn_lo 0 10f
 cp_hi outp_hi 0 10f
-cn_hi outn_hi 0 10f
 
 .control
 set num_threads=1
-save vdd inp inm_lo inm_hi clk outp_lo outn_lo outp_hi outn_hi vdd_lo#branch vdd_hi#branch xlo.pre_p xlo.pre_n
+save vdd inp inm_lo inm_hi clk outp_lo outp_hi vdd_window#branch xwindow.pre_p_l xwindow.pre_n_l
 
 * preamp gain, latch held in reset
 dc vtap_lo 0.078 0.084 0.001
-let slope = -deriv(v(xlo.pre_p) - v(xlo.pre_n))
+let slope = -deriv(v(xwindow.pre_p_l) - v(xwindow.pre_n_l))
 meas dc gain_dc find slope at=0.081
 set preamp_gain = "$&gain_dc"
 
@@ -133,12 +129,11 @@ while j < 8
   let j = j + 1
 end
 
-meas tran current_lo avg vdd_lo#branch from=25n to=2425n
-meas tran current_hi avg vdd_hi#branch from=25n to=2425n
+meas tran current avg vdd_window#branch from=25n to=2425n
 
 let kick_mv = kick * 1e3
 let delay_ns = delay * 1e9
-let idd_ua = max(-current_lo, -current_hi) * 1e6
+let idd_ua = -current * 1e6
 echo "errors = $&errors"
 echo "unchecked = $&unchecked"
 echo "kick_mv = $&kick_mv"

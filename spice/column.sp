@@ -1,7 +1,9 @@
 .include readpath.sp
 
-* comparator clock, register clock once both latches have decided, load reset pulse
-.subckt clockgen vdd vss clk ren cclk dclk rst
+* comparator clock, register clock once both latches have decided, then the load emptied (rst) and preset to
+* the low tap (pre); the latches hold their decision, so the load may move from dclk on; while ren is low the
+* load rests at the preset
+.subckt clockgen vdd vss clk ren cclk dclk rst pre
 xgate clk ren vss vss vdd vdd cclk0 sky130_fd_sc_hd__and2_1
 xbuf cclk0 vss vss vdd vdd cclk sky130_fd_sc_hd__buf_2
 * clkdlybuf4s50_1 cells, because dlygate4sd3_1 stops ngspice at ss and -40 C
@@ -12,15 +14,13 @@ xcd4 cd3 vss vss vdd vdd cd4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xcd5 cd4 vss vss vdd vdd cd5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xcd6 cd5 vss vss vdd vdd dclk sky130_fd_sc_hd__clkdlybuf4s50_1
 xcd7 dclk vss vss vdd vdd cd7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcd8 cd7 vss vss vdd vdd rst_on sky130_fd_sc_hd__clkdlybuf4s50_1
-xcd9 rst_on vss vss vdd vdd cd9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcd10 cd9 vss vss vdd vdd cd10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcd11 cd10 vss vss vdd vdd cd11 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcd12 cd11 vss vss vdd vdd cd12 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcd13 cd12 vss vss vdd vdd rst_off sky130_fd_sc_hd__clkdlybuf4s50_1
-xpulse rst_off rst_on vss vss vdd vdd pulse sky130_fd_sc_hd__and2b_1
+xcd8 cd7 vss vss vdd vdd pre_on sky130_fd_sc_hd__clkdlybuf4s50_1
+xcd9 pre_on vss vss vdd vdd cd9 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcd10 cd9 vss vss vdd vdd pre_off sky130_fd_sc_hd__clkdlybuf4s50_1
+xrst pre_on dclk vss vss vdd vdd rst sky130_fd_sc_hd__and2b_1
+xpulse pre_off pre_on vss vss vdd vdd pulse sky130_fd_sc_hd__and2b_1
 xrenb ren vss vss vdd vdd renb sky130_fd_sc_hd__inv_1
-xrst renb pulse vss vss vdd vdd rst sky130_fd_sc_hd__or2_1
+xpre renb pulse vss vss vdd vdd pre sky130_fd_sc_hd__or2_1
 .ends clockgen
 
 * write control
@@ -95,10 +95,10 @@ xwl15 en pl3 ph3 vss vss vdd vdd wl15 sky130_fd_sc_hd__and3_1
 xrng range_b vss vss vdd vdd rngb sky130_fd_sc_hd__buf_1
 xenr fo ren vss vss vdd vdd enr sky130_fd_sc_hd__and2b_1
 xen wr enr vss vss vdd vdd en sky130_fd_sc_hd__or2_1
-xclock vdd vss clk ren cclk dclk rst clockgen
+xclock vdd vss clk ren cclk dclk rst pre clockgen
 xwrite vdd vss ren we wd wr fo blh bll slh sll writectl
 xdecode vdd vss a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 decoder
-xread vdd vss vbg iref bl fo rngb cclk dclk rst dout uflag vbp vbnb gate gate readpath
+xread vdd vss vbg iref bl fo rngb cclk dclk rst pre dout uflag vbp vbnb gate gate readpath
 xwdrv vdd vss bl sl blh bll slh sll rngb vbnb wdrv
 
 * access devices, W=7 keeps the drop at 40 uA near 12 mV and passes set current as a follower

@@ -1,16 +1,15 @@
 
-.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst dout uflag vbp vbnb og fg
+.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg
 
 * clamp and mirror, og and fg tied by the level above
 xclamp vdd vss vbg bl fd og fg wr rngb vbp vbnb clamp
 xmirror vdd vss fd load rngb vbnb mirror
 
 * reference string, load and bias
-xref vdd vss iref vbp vbnb load vlo vhi rst refstring
+xref vdd vss iref vbp vbnb load vlo vhi rst pre refstring
 
 * window comparator
-xlow vdd vss load vlo cclk vbp lo lob comparator
-xhigh vdd vss load vhi cclk vbp hi hib comparator
+xwindow vdd vss load vlo vhi cclk vbp lo hi comparator
 
 * output registers, clocked once both latches have resolved
 xund hi lo vss vss vdd vdd und sky130_fd_sc_hd__and2b_1

@@ -134,10 +134,10 @@ C {lab_pin.sym} 1380 770 0 0 {name=l_RZ_p sig_type=std_logic lab=x}
 C {lab_pin.sym} 1380 830 0 0 {name=l_RZ_m sig_type=std_logic lab=zc}
 C {lab_pin.sym} 1360 800 0 0 {name=l_RZ_b sig_type=std_logic lab=vss}
 T {19 kOhm, above 1/gm of the output stage in range B} 1340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1040 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1040 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 1010 0 0 {name=l_CC_c0 sig_type=std_logic lab=zc}
 C {lab_pin.sym} 80 1070 0 0 {name=l_CC_c1 sig_type=std_logic lab=og}
-T {about 1 pF, crossover 6 to 15 MHz in range A and 2 to 3 MHz in range B} 40 1090 0 0 0.2 0.2 {}
+T {0.25 pF alone in range A: crossover 22 to 40 MHz, so the bitline settles in 20 ns} 40 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 1040 0 0 {name=MF L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 1010 0 0 {name=l_MF_d sig_type=std_logic lab=fd}
 C {lab_pin.sym} 320 1040 0 0 {name=l_MF_g sig_type=std_logic lab=fg}
@@ -189,3 +189,38 @@ C {lab_pin.sym} 1140 1250 0 0 {name=l_MINVN_d sig_type=std_logic lab=rngbn}
 C {lab_pin.sym} 1100 1280 0 0 {name=l_MINVN_g sig_type=std_logic lab=rngb}
 C {lab_pin.sym} 1140 1310 0 0 {name=l_MINVN_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 1280 0 0 {name=l_MINVN_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1520 0 0 {name=CCB model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 80 1490 0 0 {name=l_CCB_c0 sig_type=std_logic lab=zcb}
+C {lab_pin.sym} 80 1550 0 0 {name=l_CCB_c1 sig_type=std_logic lab=og}
+T {0.45 pF more in range B, where the smaller bleed puts the bitline pole near 10 MHz} 40 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1520 0 0 {name=MCCB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1490 0 0 {name=l_MCCB_d sig_type=std_logic lab=zc}
+C {lab_pin.sym} 320 1520 0 0 {name=l_MCCB_g sig_type=std_logic lab=rngb}
+C {lab_pin.sym} 360 1550 0 0 {name=l_MCCB_s sig_type=std_logic lab=zcb}
+C {lab_pin.sym} 360 1520 0 0 {name=l_MCCB_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1520 0 0 {name=MBLB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1490 0 0 {name=l_MBLB_d sig_type=std_logic lab=bl}
+C {lab_pin.sym} 580 1520 0 0 {name=l_MBLB_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 620 1550 0 0 {name=l_MBLB_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1520 0 0 {name=l_MBLB_b sig_type=std_logic lab=vss}
+T {second fixed bleed unit: 0.5 uA in range B, 2.5 uA with the eight switched units in range A} 560 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 1520 0 0 {name=MBL5 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1490 0 0 {name=l_MBL5_d sig_type=std_logic lab=blsw}
+C {lab_pin.sym} 840 1520 0 0 {name=l_MBL5_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 880 1550 0 0 {name=l_MBL5_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1520 0 0 {name=l_MBL5_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1520 0 0 {name=MBL6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1490 0 0 {name=l_MBL6_d sig_type=std_logic lab=blsw}
+C {lab_pin.sym} 1100 1520 0 0 {name=l_MBL6_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1140 1550 0 0 {name=l_MBL6_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 1520 0 0 {name=l_MBL6_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1520 0 0 {name=MBL7 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 1490 0 0 {name=l_MBL7_d sig_type=std_logic lab=blsw}
+C {lab_pin.sym} 1360 1520 0 0 {name=l_MBL7_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1400 1550 0 0 {name=l_MBL7_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1520 0 0 {name=l_MBL7_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1520 0 0 {name=MBL8 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1490 0 0 {name=l_MBL8_d sig_type=std_logic lab=blsw}
+C {lab_pin.sym} 1620 1520 0 0 {name=l_MBL8_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1660 1550 0 0 {name=l_MBL8_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1520 0 0 {name=l_MBL8_b sig_type=std_logic lab=vss}

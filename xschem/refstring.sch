@@ -13,6 +13,7 @@ C {iopin.sym} -160 230 0 0 {name=p6 lab=load}
 C {opin.sym} -160 260 0 0 {name=p7 lab=vlo}
 C {opin.sym} -160 290 0 0 {name=p8 lab=vhi}
 C {ipin.sym} -160 320 0 0 {name=p9 lab=rst}
+C {ipin.sym} -160 350 0 0 {name=p10 lab=pre}
 C {sky130_fd_pr/pfet_01v8.sym} 80 80 0 0 {name=MREF L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 110 0 0 {name=l_MREF_d sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 60 80 0 0 {name=l_MREF_g sig_type=std_logic lab=iref}
@@ -122,7 +123,7 @@ C {lab_pin.sym} 100 1010 0 0 {name=l_MRST_d sig_type=std_logic lab=load}
 C {lab_pin.sym} 60 1040 0 0 {name=l_MRST_g sig_type=std_logic lab=rst}
 C {lab_pin.sym} 100 1070 0 0 {name=l_MRST_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1040 0 0 {name=l_MRST_b sig_type=std_logic lab=vss}
-T {discharges about 100 fF in under 1 ns} 40 1090 0 0 0.2 0.2 {}
+T {empties the load of the last read before the preset} 40 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1040 0 0 {name=MBL L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 1070 0 0 {name=l_MBL_d sig_type=std_logic lab=vbnb}
 C {lab_pin.sym} 320 1040 0 0 {name=l_MBL_g sig_type=std_logic lab=iref}
@@ -202,3 +203,38 @@ C {lab_pin.sym} 840 1520 0 0 {name=l_MBP_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 880 1490 0 0 {name=l_MBP_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1520 0 0 {name=l_MBP_b sig_type=std_logic lab=vdd}
 T {unit W=4 L=1 copies carry 2.52 uA} 820 1570 0 0 0.2 0.2 {}
+T {load preset: a copy of the low tap, so every read starts at V_lo} 40 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 80 2000 0 0 {name=MPRE L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 2030 0 0 {name=l_MPRE_d sig_type=std_logic lab=pre1}
+C {lab_pin.sym} 60 2000 0 0 {name=l_MPRE_g sig_type=std_logic lab=iref}
+C {lab_pin.sym} 100 1970 0 0 {name=l_MPRE_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 2000 0 0 {name=l_MPRE_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2000 0 0 {name=MPREC L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2030 0 0 {name=l_MPREC_d sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 320 2000 0 0 {name=l_MPREC_g sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 360 1970 0 0 {name=l_MPREC_s sig_type=std_logic lab=pre1}
+C {lab_pin.sym} 360 2000 0 0 {name=l_MPREC_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 2000 0 0 {name=RP1 L=33 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1970 0 0 {name=l_RP1_p sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 600 2030 0 0 {name=l_RP1_m sig_type=std_logic lab=prem}
+C {lab_pin.sym} 580 2000 0 0 {name=l_RP1_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 860 2000 0 0 {name=RP2 L=33 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 860 1970 0 0 {name=l_RP2_p sig_type=std_logic lab=prem}
+C {lab_pin.sym} 860 2030 0 0 {name=l_RP2_m sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 2000 0 0 {name=l_RP2_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 2000 0 0 {name=CPRE model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 1970 0 0 {name=l_CPRE_c0 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 1120 2030 0 0 {name=l_CPRE_c1 sig_type=std_logic lab=vss}
+T {about 1 pF: a preset of 100 fF moves it under 10 mV} 1080 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 80 2300 0 0 {name=MPSW L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 2330 0 0 {name=l_MPSW_d sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 60 2300 0 0 {name=l_MPSW_g sig_type=std_logic lab=pre}
+C {lab_pin.sym} 100 2270 0 0 {name=l_MPSW_s sig_type=std_logic lab=load}
+C {lab_pin.sym} 100 2300 0 0 {name=l_MPSW_b sig_type=std_logic lab=vss}
+T {narrow, so its charge at release moves the load under 5 mV} 40 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2300 0 0 {name=MBLC L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2270 0 0 {name=l_MBLC_d sig_type=std_logic lab=load}
+C {lab_pin.sym} 320 2300 0 0 {name=l_MBLC_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 360 2330 0 0 {name=l_MBLC_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2300 0 0 {name=l_MBLC_b sig_type=std_logic lab=vss}
+T {second bleed copy on the load, with the mirror one: the two match the bitline bleed in either range} 300 2350 0 0 0.2 0.2 {}

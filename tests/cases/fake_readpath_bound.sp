@@ -1,17 +1,18 @@
 * test fake for the read slice: bl held at 0.2 V, decisions on the bitline current with thresholds ilow and ihigh
 * (read_a's nominal boundaries 2.8 uA and 12.6 uA), latched on the comparator clock
 
-.subckt clockgen vdd vss clk ren cclk dclk rst
+.subckt clockgen vdd vss clk ren cclk dclk rst pre
 bclk cclk vss v = v(clk)*(v(ren) > 0.9 ? 1 : 0)
 bdclk dclk vss v = v(cclk)
 vrst rst vss 0
+vpre pre vss 0
 .ends clockgen
 
 .subckt wdrv vdd vss bl sl blh bll slh sll rngb vbnb
 rsl sl vss 1
 .ends wdrv
 
-.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst dout uflag vbp vbnb og fg
+.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg
 vbl held vss 0.2
 vsense held bl 0
 bhigh high vss v = {vdd}*(i(vsense) > {ihigh} ? 1 : 0)
