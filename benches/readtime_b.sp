@@ -1,6 +1,6 @@
 rapwin range B read time
 .include ../spice/column.sp
-.include rowpair.sp
+.include rowslice.sp
 
 vrange range_b_i 0 {range_b*vdd}
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ import pytest
 
 import spicerun
 
-FAKE = spicerun.ROOT / "tests/cases/fake_column_readtime.sp"
+FAKE = spicerun.ROOT / "tests/cases/fake_slice_readtime.sp"
 CASES = ["lrs", "undefined", "hrs", "lrs_limit", "undefined_low", "undefined_high", "hrs_limit"]
 CELLS = [6e3, 35e3, 200e3, 10e3, 25e3, 50e3, 100e3]
 OPPOSITE = [1e6, 1e6, 6e3, 1e6, 1e6, 1e6, 6e3]
