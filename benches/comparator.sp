@@ -110,7 +110,7 @@ while k <= 80
   let k = k + 1
 end
 
-* load node step after settled edges
+* load node step after settled edges, from just before the clock starts to move
 let j = 0
 while j < 8
   let trise = 275n + 300n * j
@@ -118,9 +118,10 @@ while j < 8
     let tstart = trise + $offset
     meas tran tedge when v(clk)=half cross=1 from=$&tstart
     let tend = tedge + 1n
-    meas tran vstart find v(inp) at=$&tedge
-    meas tran vhigh max v(inp) from=$&tedge to=$&tend
-    meas tran vlow min v(inp) from=$&tedge to=$&tend
+    let tquiet = tedge - 0.3n
+    meas tran vstart find v(inp) at=$&tquiet
+    meas tran vhigh max v(inp) from=$&tquiet to=$&tend
+    meas tran vlow min v(inp) from=$&tquiet to=$&tend
     let step = max(vhigh - vstart, vstart - vlow)
     if step > kick
       let kick = step

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 .param range_b=0
-.param t0=50n tper=50n d=50n after=0 rcell=6k rprev=1meg
+.param t0=25n tper=50n d=50n after=0 rcell=6k rprev=1meg
 .csparam t0={t0}
 .csparam tper={tper}
 .csparam vdd_level={vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the read path was reviewed twice before circuit work, against the specification alone. Each
+The plan of the read path was reviewed twice before circuit work, and once more when its settling was reworked, against the specification alone. Each
 finding below was worked as a concrete case. The table gives the fix that the design carries and the test
 or run that now covers it. A case that no run covers yet says so, with the reason.
 
@@ -146,3 +146,89 @@ Found while building
      - Writes are ignored while ren is high; the write end holds a read back; a missing reference current or
        bandgap leaves BL low, so HRS cells read 0.
      - ``misuse`` bench at tt (rows ``misuse_*``).
+
+Third review: a read that settles within its period
+---------------------------------------------------
+
+The load is now preset after each decision to a copy of the low tap, the two comparators are one window
+comparator with small cascoded inputs, the clamp's Miller capacitor is 0.25 pF in range A with 0.45 pF switched
+in for range B, and the bleed is doubled. This plan was reviewed by a reviewer with no part in it, working from
+the specification and the changed plan, with small ngspice runs of a reduced read path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 8 22 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The high boundary still depends on load settling
+     - ss, 50 ns clock, R_L C of 20 ns: the preset releases about 8 ns after the edge and a 12.6 uA cell is still
+       47 mV below V_hi at the next edge, so the high boundary sits about 14 % high (7.5 % at tt).
+     - Serious
+     - Not fixed yet. The load time constant must come down to about 11 ns at ss, or the high half needs a load
+       of its own preset to a copy of V_hi.
+     - ``bound_a`` at every corner. The schematic run without mismatch gives +5 to +10 % (listed in
+       signoff/pending).
+   * - The doubled bleed multiplies the mirror's ratio error
+     - The A-leg ratio error applies to the cell current plus the bleed, so at the low boundary it counts
+       (2.8 + 2.5)/2.8 = 1.89 times; with an A-leg sigma near 4.9 % at -40 C the low boundary's 3 sigma is 28 %.
+     - Serious
+     - Not fixed yet. The mirror needs about four times the unit area or a unit out of weak inversion; the bleed
+       stays doubled because the clamp's faster loop needs it for its margin with an open cell.
+     - ``mirror_ratio`` of the mirror's own configuration; ``bound_a`` and ``bound_b`` with 20 samples (listed
+       in signoff/pending).
+   * - The bleed copy on the load sits out of saturation
+     - The copy's drain sits at V_lo (71 to 89 mV) while the bitline bleed sits at 0.2 V, so at ff and 100 C the
+       copy carries about 10 % less and the low boundary drops 5 to 9 %.
+     - Serious
+     - Fixed. The copies sit on the legs' cascode sources near 1.4 V, two units a leg. The schematic's range A low
+       boundary at ff moved from -18 % to +5 %.
+     - ``bound_a`` and ``bound_b`` at ff and fs.
+   * - The range B Miller switch could be off at -40 C
+     - With the switch on the follower-gate plate (0.8 to 0.9 V) an nfet W=1 with 1.62 V on its gate is near
+       off, so the 0.45 pF drops out in range B.
+     - Serious if so
+     - No change: the switch sits on the plate at the nulling resistor (about 0.5 V).
+     - ``loop`` and ``clamp_loop`` in range B at ss and sf (margin 71.7 degrees or more at those corners on the
+       extracted clamp).
+   * - vpre errors
+     - Each read draws about 10 fC from vpre; while ren is low R_L loads vpre, which rests near 72 to 78 mV, so
+       the first read after ren starts up to 10 % below V_lo.
+     - Minor
+     - No change yet. At the 50 kOhm limit cell the first read keeps its margin; a larger decoupling capacitor
+       or a reset and preset at ren would remove it.
+     - ``readtime_a`` from idle (cases ``undefined_high`` and ``hrs_limit`` in mode 0).
+   * - Low-tap offset near 8 mV
+     - Pair sigma 2.07 mV and a W=2 L=0.5 latch input pair (8.3 mV over a gain of 4.7 at ff) give 8.1 mV at
+       3 sigma before the latch's cross-coupled pair.
+     - Minor
+     - The measured offset decides. Larger latch inputs raise the kick, which needs the preamp's output common
+       mode lowered first.
+     - ``comparator_offset`` of the comparator's own configuration.
+   * - The grounded-gate cascode is in triode at fs and ff
+     - Preamp output common mode 0.376 V: the cascode has 76 mV across it at fs and 100 C against 178 mV of
+       saturation voltage, so the kick isolation is lost hot.
+     - Minor
+     - Not fixed yet (lower output common mode, which costs gain).
+     - ``comparator`` bench, ``kick_mv`` at ff and fs (listed in signoff/pending).
+   * - Range B is slow after an LRS row
+     - Crossover 3.3 to 4.6 MHz, so the clamp's closed-loop time constant is 35 to 48 ns; the cell starts about
+       47 mV high after a 6.7 uA row.
+     - Minor
+     - Not fixed yet. The schematic run puts the range B low boundary 8 to 25 % high after a 30 kOhm row, from
+       the clamp and from the mirror gate's recovery.
+     - ``bound_b`` (listed in signoff/pending).
+   * - The address must change before the load is preset
+     - The reset starts six delays after the clock edge (1.9 ns at ff, 4.7 ns at ss); a word line that changes
+       after the preset starts the read from the old row's charge.
+     - Minor
+     - A timing rule of the column: the address changes within 1 ns of the rising edge, as every bench drives it.
+     - The column benches; to be stated in the datasheet.
+   * - Headroom of both halves, recovery from a 1 V load, switch leakage, power-up and run time
+     - Worked at the worst corners.
+     - None found
+     -
+     - ``comparator``, ``startup``.

@@ -55,14 +55,18 @@ def expand(path, swaps, seen=()):
     return lines
 
 
-def run(deck, swaps, folder):
-    """Run the deck in folder and return the log; swaps maps an include as written to a file."""
+def run(deck, swaps, folder, library=(), osdi=()):
+    """Run the deck in folder and return the log; swaps maps an include as written to a file.
+    library lists netlist files put ahead of the deck's body, as signoff does for its leaf cells,
+    and osdi lists compiled models that ngspice loads before it reads the deck."""
     lines = expand(ROOT / deck, {name: Path(file) for name, file in swaps.items()})
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    text = f"{lines[0]}\n{HEADER}\n{stdcells(body)}\n{body}\n.end\n"
+    cells = "\n".join(Path(file).read_text() for file in library)
+    text = f"{lines[0]}\n{HEADER}\n{stdcells(cells + body)}\n{cells}\n{body}\n.end\n"
     folder = Path(folder)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+    models = "".join(f"osdi '{Path(file).resolve()}'\n" for file in osdi)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + models)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     return result.stdout + result.stderr
 

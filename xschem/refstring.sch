@@ -232,9 +232,3 @@ C {lab_pin.sym} 60 2300 0 0 {name=l_MPSW_g sig_type=std_logic lab=pre}
 C {lab_pin.sym} 100 2270 0 0 {name=l_MPSW_s sig_type=std_logic lab=load}
 C {lab_pin.sym} 100 2300 0 0 {name=l_MPSW_b sig_type=std_logic lab=vss}
 T {narrow, so its charge at release moves the load under 5 mV} 40 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 2300 0 0 {name=MBLC L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 2270 0 0 {name=l_MBLC_d sig_type=std_logic lab=load}
-C {lab_pin.sym} 320 2300 0 0 {name=l_MBLC_g sig_type=std_logic lab=vbnb}
-C {lab_pin.sym} 360 2330 0 0 {name=l_MBLC_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 2300 0 0 {name=l_MBLC_b sig_type=std_logic lab=vss}
-T {second bleed copy on the load, with the mirror one: the two match the bitline bleed in either range} 300 2350 0 0 0.2 0.2 {}

@@ -18,6 +18,12 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **The cell's reset stopped ngspice.** The slewed reset made the bench cell snap in a way that ngspice could not follow with trapezoidal integration, even after the cell's reset was made slower and smoother. Gear integration is set for every simulation in the configuration.
 
+**The load did not settle within a 50 ns read.** bound_a at tt put both range A boundaries 31 % and 64 % high. An AC run on the read path gave 241 fF on the load node, 187 fF of it the two comparator inputs, so R_L C was 35 ns. The load is now preset after each decision to vpre, a copy of the low tap, so the low decision follows the sign of the load's motion. The two comparators became one window comparator whose low half has a 16 um2 pfet_01v8 pair and whose high half has a 4 um2 lvt pair, both cascoded, which brought the node to 129 fF (18 ns at tt).
+
+**The clamp took 30 ns or more to bring bl back after a row change.** After a 6 kOhm row, bl stood 19 % high 5 ns into the next read and still 4 % high 48 ns later. The loop gain had a plateau just under 0 dB from 10 to 60 MHz, because the nulling resistor's zero (19 kOhm and 1 pF, about 8 MHz) sat below the crossover, so the closed loop kept a slow pole near that zero. The Miller capacitor is now 0.25 pF in range A, with 0.45 pF switched in for range B, and the bleed is doubled so that the bitline pole of an open cell stays above the faster crossover. bl is now within 1.7 % 20 ns after the row change at ss.
+
+**The load jumped up 10 ns after every preset that followed an LRS read.** With the low preamp's pair body on its tail, the n-well moved with the tail. An LRS read holds the load near 0.9 V, which turns the load side of the pair off. At the preset the tail and its well fell 0.34 V and then recovered over 10 ns, which coupled a 57 mV bump onto the load and put the low boundary 18 to 21 % low. The pair bodies are now at vdd, and the bump is gone.
+
 ## Tools and benches
 
 **dlygate4sd3_1 stops ngspice at ss and -40 C.** The kit's pfet_01v8_hvt bin inside that cell fails BSIM4's parameter check there. The delay chains use clkdlybuf4s50_1.
@@ -29,6 +35,10 @@ Each entry is a failure met while building the column, with its cause and the fi
 **Measurement bugs.** The read-time search counted from a clock pulse placed 20 ns before ren, so every idle read time read 20 ns long; this was seen while writing its known-answer test. The power-up settle time was the edge of the last wrong read instead of the next edge, which its known-answer test caught. The boundary search had its two start values swapped, which a first run showed as an unbracketed boundary. The power-up bench first judged the comparator taps continuously, so the kick of every clock edge kept them outside 1 % for good; they are now sampled just before each edge, where the latches use them. Each is mended in the bench.
 
 **Column runs were slow.** ngspice takes the transient step as the largest step, so 0.1 ns steps made a 3 us pattern read take five minutes. The benches step at 1 ns, which moved the load node by 0.3 mV in a test read. alterparam with reset expands the whole netlist again (15 s for the column), so searches alter the cell resistors and clock sources in place.
+
+**Labels placed on other devices' pins merged nets in a schematic.** Two new cascodes were placed where two load resistors already stood, so their labels touched the resistors' pins and xschem exited with code 10. The Makefile caught the exit code. The devices were moved to free places.
+
+**The read-time fake counted the word line's kick.** On the two-row slice the fake read path sensed every current into bl, including the charge that the rising word line couples through the access device. Its filter then started 57 mV below zero and read times from idle came out 1 to 1.5 ns late. The fake now clips the sensed current at zero.
 
 ## Cell
 
@@ -51,3 +61,5 @@ Each entry is a failure met while building the column, with its cause and the fi
 **Latch kick above 1 mV.** Common-mode kick from the latch reached the preamp outputs and coupled back through the input pair. Off NMOS overlap capacitors driven from clkb cancel most of it at tt, ss and sf. At ff and fs the fully steered preamp drain pushes the input device into triode and the kick reaches 4.5 to 5 mV; that is still open.
 
 **Preamp gain of 2 to 3.** The lvt input device reaches only 17 to 20 per volt of gm/Id, so resistor loads cap the gain near gm/Id times the output voltage. The outputs were raised to about 0.32 V for a gain of 5.35 at tt.
+
+**Kick through the new small preamp inputs.** With the load node no longer loaded by 190 fF, the first window comparator kicked the bench's load node by 35 mV at tt and 75 mV at ff. Grounded-gate lvt cascodes on the input pair drains and the pair bodies at vdd brought it to 0.2 mV at tt and 3.2 mV at ff.
