@@ -9,7 +9,7 @@ OSDI := build/cells/rapwin_cell.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layouts cell read check test signoff clean
+.PHONY: all build netlists layouts pictures cell read check test signoff clean
 
 all: build read
 
@@ -31,6 +31,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# layout pictures for the README, committed with their generator
+pictures: layouts
+	$${PYTHON_EXE:-python3} doc/layout_pictures.py $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
 cell: $(OSDI)
 
 $(OSDI): cells/rapwin_cell.va
@@ -51,6 +55,11 @@ signoff: build
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# crossings beyond the locked corners, run by hand and recorded in crossings/results.md
+.PHONY: crossings
+crossings: build
+	signoff run -j 3 crossings/rapwin_crossings.toml
 
 clean:
 	rm -rf build

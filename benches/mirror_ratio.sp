@@ -36,7 +36,7 @@ xbnd9 vbnb vbnb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58
 set num_threads=1
 
 * the bleed copies on xa take part of the leg current before load and return it through vss, so the leg is load plus vss current
-* each point is repeated at 1 nA input and equal load voltage, and the steps are divided, which takes out the cascode bias in vss
+* each point is repeated at 1 nA input and equal load voltage, and the steps are divided, which takes out the cascode bias in vss and the half unit sink on load
 * 1 nA rather than none keeps the follower biased, and it moves the ratio by far less than 0.1 %
 * low boundary with load at the lower tap (2 units of 16 kOhm at 2.52 uA), high boundary at the upper tap (9 units)
 alter vload 0.0806

@@ -17,8 +17,8 @@ set switch_l 0.15
 set clock_n_w 1
 set clock_p_w 2
 set latch_tail_w 4
-set latch_in_w 4
-set latch_in_l 1
+set latch_in_w 2
+set latch_in_l 0.5
 set latch_p_w 2
 set latch_n_w 1
 set reset_w 0.5

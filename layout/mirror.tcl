@@ -10,8 +10,8 @@ set diode_w 1
 set diode_l 2
 set sink_w 2
 set sink_l 8
+set half_sink_l 16
 set sink_units 10
-set copy_units 2
 set switch_w 1
 set switch_l 0.15
 set inverter_p_w 1
@@ -236,14 +236,13 @@ proc alternate {first second count} {
     return $strips
 }
 
-# bleed copies on a leg node, then cascode bias sinks, all on vss
+# the bleed copy on a leg node takes the left strip, then the cascode bias sinks follow, all on vss
 proc sink_strips {drain sinks} {
-    global copy_units
-    return [concat [alternate vss $drain $copy_units] [lrange [alternate vss vcas $sinks] 1 end]]
+    return [concat [list $drain] [alternate vss vcas $sinks]]
 }
 
-if {$unit_fingers % 2 || $cascode_fingers % 2 || $copy_units % 2} {
-    error "unit_fingers, cascode_fingers and copy_units must be even"
+if {$unit_fingers % 2 || $cascode_fingers % 2} {
+    error "unit_fingers and cascode_fingers must be even"
 }
 
 set row 0
@@ -252,16 +251,19 @@ set pins {}
 set tracks {}
 
 # nmos rows: the A leg bleed copies and half of the cascode bias sinks, then the B leg copies and the other half with the range switches and inverter
-# each leg's copies share one drain strip at the left end of their row, which keeps xa and xb short
+# the long half unit of each leg cannot share the multi-finger sink, so it is placed just left of it with its drain strip facing the copy drain, which keeps xa and xb short
 set half [expr {$sink_units / 2}]
-set ceiling [expr {$row + [height sky130_fd_pr__nfet_01v8 w $sink_w l $sink_l nf 1 guard 1]}]
+set sink_height [expr {max([height sky130_fd_pr__nfet_01v8 w $sink_w l $sink_l nf 1 guard 1], [height sky130_fd_pr__nfet_01v8 w $sink_w l $half_sink_l nf 1 guard 1])}]
+set ceiling [expr {$row + $sink_height}]
 set cursor 0
-mosfet sky130_fd_pr__nfet_01v8 $sink_w $sink_l [sink_strips xa $half] [lrepeat [expr {$copy_units + $half}] vbnb] vss
+mosfet sky130_fd_pr__nfet_01v8 $sink_w $half_sink_l {vss xa} vbnb vss
+mosfet sky130_fd_pr__nfet_01v8 $sink_w $sink_l [sink_strips xa $half] [lrepeat [expr {1 + $half}] vbnb] vss
 channel
 
-set ceiling [expr {$row + max([height sky130_fd_pr__nfet_01v8 w $sink_w l $sink_l nf 1 guard 1], [height sky130_fd_pr__nfet_01v8 w $switch_w l $switch_l nf 1 guard 1])}]
+set ceiling [expr {$row + max($sink_height, [height sky130_fd_pr__nfet_01v8 w $switch_w l $switch_l nf 1 guard 1])}]
 set cursor 0
-mosfet sky130_fd_pr__nfet_01v8 $sink_w $sink_l [sink_strips xb [expr {$sink_units - $half}]] [lrepeat [expr {$copy_units + $sink_units - $half}] vbnb] vss
+mosfet sky130_fd_pr__nfet_01v8 $sink_w $half_sink_l {vss xb} vbnb vss
+mosfet sky130_fd_pr__nfet_01v8 $sink_w $sink_l [sink_strips xb [expr {$sink_units - $half}]] [lrepeat [expr {1 + $sink_units - $half}] vbnb] vss
 mosfet sky130_fd_pr__nfet_01v8 $switch_w $switch_l {fd gatea} rngbn vss
 mosfet sky130_fd_pr__nfet_01v8 $switch_w $switch_l {fd gateb} rngb vss
 mosfet sky130_fd_pr__nfet_01v8 $inverter_n_w $switch_l {rngbn vss} rngb vss
@@ -288,9 +290,11 @@ mosfet sky130_fd_pr__pfet_01v8 $finger_w $unit_l $strips $gates vdd
 channel
 
 # cascodes, one device per unit in the same order, because their sources differ
+# the half unit sink on load is placed at the left end of this row, so load stays in one channel
 set finger_w [expr {$cascode_w / double($cascode_fingers)}]
-set ceiling [expr {$row + [height sky130_fd_pr__pfet_01v8_lvt w $finger_w l $cascode_l nf $cascode_fingers guard 1]}]
+set ceiling [expr {$row + max([height sky130_fd_pr__pfet_01v8_lvt w $finger_w l $cascode_l nf $cascode_fingers guard 1], [height sky130_fd_pr__nfet_01v8 w $sink_w l $half_sink_l nf 1 guard 1])}]
 set cursor 0
+mosfet sky130_fd_pr__nfet_01v8 $sink_w $half_sink_l {vss load} vbnb vss
 set cascodes [concat [lrepeat $dummy_units {vdd vdd vdd}] [lmap unit $units {list vcas {*}[lrange $unit 1 2]}] [lrepeat $dummy_units {vdd vdd vdd}]]
 foreach cascode $cascodes {
     lassign $cascode gate source drain

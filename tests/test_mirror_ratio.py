@@ -33,6 +33,14 @@ def test_leg_current_counts_the_copies_on_xa(tmp_path, copies):
     assert found["ratio_a"] == pytest.approx(0.2, rel=0.005)
 
 
+@pytest.mark.parametrize("sink", [0, 0.13, 0.5])
+def test_sink_on_load_cancels(tmp_path, sink):
+    found, _ = ratio(tmp_path, with_ratios(0.2, 0.2).replace("load_sink_ua=0.13", f"load_sink_ua={sink}"))
+    assert found["leg_a_low_ua"] == pytest.approx(0.56, rel=0.005)
+    assert found["leg_a_high_ua"] == pytest.approx(2.52, rel=0.005)
+    assert found["ratio_a"] == pytest.approx(0.2, rel=0.005)
+
+
 @pytest.mark.parametrize("low, high, worse", [(0.19, 0.205, 0.19), (0.195, 0.215, 0.215), (0.21, 0.185, 0.185)])
 def test_worse_of_the_two_points(tmp_path, low, high, worse):
     found, _ = ratio(tmp_path, with_ratios(low, high))

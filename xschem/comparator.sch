@@ -83,13 +83,13 @@ C {lab_pin.sym} 360 590 0 0 {name=l_ML8_d sig_type=std_logic lab=latch_tail_l}
 C {lab_pin.sym} 320 560 0 0 {name=l_ML8_g sig_type=std_logic lab=clkb_l}
 C {lab_pin.sym} 360 530 0 0 {name=l_ML8_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 560 0 0 {name=l_ML8_b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 560 0 0 {name=ML9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 560 0 0 {name=ML9 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 590 0 0 {name=l_ML9_d sig_type=std_logic lab=arm_p_l}
 C {lab_pin.sym} 580 560 0 0 {name=l_ML9_g sig_type=std_logic lab=pre_n_l}
 C {lab_pin.sym} 620 530 0 0 {name=l_ML9_s sig_type=std_logic lab=latch_tail_l}
 C {lab_pin.sym} 620 560 0 0 {name=l_ML9_b sig_type=std_logic lab=vdd}
-T {4 um2: latch sigma 4.1 mV, under 1 mV at the input with the preamp gain of 4.3 at ff} 560 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 560 0 0 {name=ML10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1 um2: latch sigma 8.3 mV, 1.9 mV at the input at ff; 4 um2 made the latch too slow at ss for the register clock} 560 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 560 0 0 {name=ML10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 590 0 0 {name=l_ML10_d sig_type=std_logic lab=arm_n_l}
 C {lab_pin.sym} 840 560 0 0 {name=l_ML10_g sig_type=std_logic lab=pre_p_l}
 C {lab_pin.sym} 880 530 0 0 {name=l_ML10_s sig_type=std_logic lab=latch_tail_l}
@@ -285,13 +285,13 @@ C {lab_pin.sym} 360 2590 0 0 {name=l_MH8_d sig_type=std_logic lab=latch_tail_h}
 C {lab_pin.sym} 320 2560 0 0 {name=l_MH8_g sig_type=std_logic lab=clkb_h}
 C {lab_pin.sym} 360 2530 0 0 {name=l_MH8_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 360 2560 0 0 {name=l_MH8_b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2560 0 0 {name=MH9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2560 0 0 {name=MH9 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2590 0 0 {name=l_MH9_d sig_type=std_logic lab=arm_p_h}
 C {lab_pin.sym} 580 2560 0 0 {name=l_MH9_g sig_type=std_logic lab=pre_n_h}
 C {lab_pin.sym} 620 2530 0 0 {name=l_MH9_s sig_type=std_logic lab=latch_tail_h}
 C {lab_pin.sym} 620 2560 0 0 {name=l_MH9_b sig_type=std_logic lab=vdd}
-T {4 um2 as in the low half} 560 2610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 2560 0 0 {name=MH10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1 um2 as in the low half} 560 2610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 2560 0 0 {name=MH10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 2590 0 0 {name=l_MH10_d sig_type=std_logic lab=arm_n_h}
 C {lab_pin.sym} 840 2560 0 0 {name=l_MH10_g sig_type=std_logic lab=pre_p_h}
 C {lab_pin.sym} 880 2530 0 0 {name=l_MH10_s sig_type=std_logic lab=latch_tail_h}

@@ -145,7 +145,7 @@ C {lab_pin.sym} 320 1040 0 0 {name=l_MBLEED_g sig_type=std_logic lab=vbnb}
 C {lab_pin.sym} 360 1070 0 0 {name=l_MBLEED_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1040 0 0 {name=l_MBLEED_b sig_type=std_logic lab=vss}
 T {bleed copies at the cascode sources, where the drain sits near 1.4 V as the bitline bleed sits saturated at 0.2 V; on the load they would sit at the low tap, out of saturation at 100 C} 300 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MBLEED2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MBLEED2 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 0 {name=l_MBLEED2_d sig_type=std_logic lab=xa}
 C {lab_pin.sym} 580 1280 0 0 {name=l_MBLEED2_g sig_type=std_logic lab=vbnb}
 C {lab_pin.sym} 620 1310 0 0 {name=l_MBLEED2_s sig_type=std_logic lab=vss}
@@ -155,9 +155,14 @@ C {lab_pin.sym} 880 1250 0 0 {name=l_MBLEEDB1_d sig_type=std_logic lab=xb}
 C {lab_pin.sym} 840 1280 0 0 {name=l_MBLEEDB1_g sig_type=std_logic lab=vbnb}
 C {lab_pin.sym} 880 1310 0 0 {name=l_MBLEEDB1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 1280 0 0 {name=l_MBLEEDB1_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1280 0 0 {name=MBLEEDB2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1280 0 0 {name=MBLEEDB2 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 1250 0 0 {name=l_MBLEEDB2_d sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1100 1280 0 0 {name=l_MBLEEDB2_g sig_type=std_logic lab=vbnb}
 C {lab_pin.sym} 1140 1310 0 0 {name=l_MBLEEDB2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 1280 0 0 {name=l_MBLEEDB2_b sig_type=std_logic lab=vss}
-T {two units a leg match the bitline bleed through 1:5 and 1:1; the parked leg pulls its own node to vss} 560 1330 0 0 0.2 0.2 {}
+T {one and a half units a leg and half a unit on the load match the bitline bleed through 1:5 and 1:1; the half on the load keeps 0.13 uA in the active cascode, so its source node never collapses between reads; the parked leg pulls its own node to vss} 560 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1280 0 0 {name=MBLEEDL L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 1250 0 0 {name=l_MBLEEDL_d sig_type=std_logic lab=load}
+C {lab_pin.sym} 1360 1280 0 0 {name=l_MBLEEDL_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 1400 1310 0 0 {name=l_MBLEEDL_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1280 0 0 {name=l_MBLEEDL_b sig_type=std_logic lab=vss}
