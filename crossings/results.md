@@ -4,9 +4,9 @@ The locked corners hold slow devices with high passives and fast devices with lo
 
 ## Run
 
-The figures come from one run of `make crossings` at revision 26c7c85, which runs `signoff run -j 3 crossings/rapwin_crossings.toml`. The clamp, mirror and comparator were simulated from their Magic extraction (capacitance only), and the reference string, write driver and standard cells from their schematics. signoff marks every figure "schematic" for that reason. The table is left in build/signoff/rapwin_crossings/spec/table.md and every run's deck and log under build/signoff/rapwin_crossings/spec/.
+The figures come from one run of `make crossings` at revision a0e1fa8, which runs `signoff run -j 3 crossings/rapwin_crossings.toml`. The clamp and mirror were simulated from their Magic extraction (capacitance only). The comparator, reference string, write driver and standard cells were simulated from their schematics, as in the column configuration, so signoff marks every figure "schematic". The table is left in build/signoff/rapwin_crossings/spec/table.md, with every run's deck and log beside it.
 
-The spec check took 415 s on a shared machine and 341 s in a clean export of the same revision, which gave the same figures. A boundary search takes 40 to 55 s, a comparator run about 100 s, a cell voltage sweep 30 to 70 s and a loop run under 12 s.
+The spec check took 326 s on a shared machine. A loop run takes under 10 s, a cell voltage sweep 25 to 60 s, a boundary search 35 to 50 s and a comparator run about 70 s.
 
 ## Corners
 
@@ -21,7 +21,7 @@ The locked ss corner already holds slow devices at 1.62 V and -40 C with high pa
 
 ## Results
 
-The limits are those of the specification and of the project's comparator rows. The boundary rows use the bounds of the mean ±3 sigma rows on a single run without mismatch. A boundary that a search did not bracket is given as the bound that the search reached, because every read of that search fell on one side.
+The limits are those of the specification and of the project's comparator rows. Each boundary is a single run without mismatch, held to the bounds of the mean ±3 sigma row. A boundary search bisects the cell resistance in five steps of 3 % resolution.
 
 | Bench | Figure | Corner | Value | Limit | Result |
 |---|---|---|---|---|---|
@@ -29,10 +29,10 @@ The limits are those of the specification and of the project's comparator rows. 
 | loop, range A | pm_deg | ff_hot_low_supply | 57.2 deg | at least 50 | met |
 | loop, range A | pm_deg | ff_rc_high | 64.1 deg | at least 50 | met |
 | loop, range A | pm_deg | ss_rc_low | 54.6 deg | at least 50 | met |
-| loop, range B | pm_deg | ss_cold | 63.1 deg | at least 50 | met |
+| loop, range B | pm_deg | ss_cold | 63.2 deg | at least 50 | met |
 | loop, range B | pm_deg | ff_hot_low_supply | 59.1 deg | at least 50 | met |
 | loop, range B | pm_deg | ff_rc_high | 63.0 deg | at least 50 | met |
-| loop, range B | pm_deg | ss_rc_low | 57.6 deg | at least 50 | met |
+| loop, range B | pm_deg | ss_rc_low | 57.7 deg | at least 50 | met |
 | vcell, range A | vcell_min_mv | ss_cold | 192.3 mV | at least 180 | met |
 | vcell, range A | vcell_min_mv | ff_hot_low_supply | 198.5 mV | at least 180 | met |
 | vcell, range A | vcell_min_mv | ff_rc_high | 200.1 mV | at least 180 | met |
@@ -49,47 +49,47 @@ The limits are those of the specification and of the project's comparator rows. 
 | vcell, range B | vcell_max_mv | ff_hot_low_supply | 208.0 mV | at most 220 | met |
 | vcell, range B | vcell_max_mv | ff_rc_high | 208.0 mV | at most 220 | met |
 | vcell, range B | vcell_max_mv | ss_rc_low | 199.8 mV | at most 220 | met |
-| comparator | errors | ss_cold | 3 decisions | at most 0 | missed |
-| comparator | errors | ff_hot_low_supply | 2 decisions | at most 0 | missed |
-| comparator | errors | ff_rc_high | 6 decisions | at most 0 | missed |
-| comparator | errors | ss_rc_low | 1 decision | at most 0 | missed |
-| comparator | kick_mv | ss_cold | 0.76 mV | at most 1 | met |
-| comparator | kick_mv | ff_hot_low_supply | 4.93 mV | at most 1 | missed |
-| comparator | kick_mv | ff_rc_high | 11.98 mV | at most 1 | missed |
-| comparator | kick_mv | ss_rc_low | 0.77 mV | at most 1 | met |
-| bound_a | low_ua | ss_cold | below 1.58 uA | 2.24 to 3.36 | missed, not bracketed |
-| bound_a | low_ua | ff_hot_low_supply | 1.78 uA | 2.24 to 3.36 | missed |
-| bound_a | low_ua | ff_rc_high | below 1.65 uA | 2.24 to 3.36 | missed, not bracketed |
-| bound_a | low_ua | ss_rc_low | below 1.58 uA | 2.24 to 3.36 | missed, not bracketed |
-| bound_a | high_ua | ss_cold | above 17.35 uA | 10.08 to 15.12 | missed, not bracketed |
-| bound_a | high_ua | ff_hot_low_supply | above 17.96 uA | 10.08 to 15.12 | missed, not bracketed |
-| bound_a | high_ua | ff_rc_high | above 17.98 uA | 10.08 to 15.12 | missed, not bracketed |
-| bound_a | high_ua | ss_rc_low | above 17.35 uA | 10.08 to 15.12 | missed, not bracketed |
-| bound_b | low_ua | ss_cold | below 0.319 uA | 0.448 to 0.672 | missed, not bracketed |
-| bound_b | low_ua | ff_hot_low_supply | below 0.349 uA | 0.448 to 0.672 | missed, not bracketed |
+| comparator | errors | ss_cold | 0 decisions | at most 0 | met |
+| comparator | errors | ff_hot_low_supply | 0 decisions | at most 0 | met |
+| comparator | errors | ff_rc_high | 0 decisions | at most 0 | met |
+| comparator | errors | ss_rc_low | 0 decisions | at most 0 | met |
+| comparator | kick_mv | ss_cold | 0.05 mV | at most 1 | met |
+| comparator | kick_mv | ff_hot_low_supply | 1.36 mV | at most 1 | missed |
+| comparator | kick_mv | ff_rc_high | 3.60 mV | at most 1 | missed |
+| comparator | kick_mv | ss_rc_low | 0.03 mV | at most 1 | met |
+| bound_a | low_ua | ss_cold | 3.09 uA | 2.24 to 3.36 | met |
+| bound_a | low_ua | ff_hot_low_supply | 2.66 uA | 2.24 to 3.36 | met |
+| bound_a | low_ua | ff_rc_high | 2.15 uA | 2.24 to 3.36 | missed |
+| bound_a | low_ua | ss_rc_low | 3.09 uA | 2.24 to 3.36 | met |
+| bound_a | high_ua | ss_cold | 14.29 uA | 10.08 to 15.12 | met |
+| bound_a | high_ua | ff_hot_low_supply | 15.72 uA | 10.08 to 15.12 | missed |
+| bound_a | high_ua | ff_rc_high | 16.21 uA | 10.08 to 15.12 | missed |
+| bound_a | high_ua | ss_rc_low | 13.87 uA | 10.08 to 15.12 | met |
+| bound_b | low_ua | ss_cold | 0.588 uA | 0.448 to 0.672 | met |
+| bound_b | low_ua | ff_hot_low_supply | 0.365 uA | 0.448 to 0.672 | missed |
 | bound_b | low_ua | ff_rc_high | below 0.352 uA | 0.448 to 0.672 | missed, not bracketed |
-| bound_b | low_ua | ss_rc_low | below 0.315 uA | 0.448 to 0.672 | missed, not bracketed |
-| bound_b | high_ua | ss_cold | above 3.45 uA | 2.016 to 3.024 | missed, not bracketed |
-| bound_b | high_ua | ff_hot_low_supply | above 3.41 uA | 2.016 to 3.024 | missed, not bracketed |
-| bound_b | high_ua | ff_rc_high | above 3.36 uA | 2.016 to 3.024 | missed, not bracketed |
-| bound_b | high_ua | ss_rc_low | above 3.48 uA | 2.016 to 3.024 | missed, not bracketed |
+| bound_b | low_ua | ss_rc_low | 0.601 uA | 0.448 to 0.672 | met |
+| bound_b | high_ua | ss_cold | 2.60 uA | 2.016 to 3.024 | met |
+| bound_b | high_ua | ff_hot_low_supply | 2.83 uA | 2.016 to 3.024 | met |
+| bound_b | high_ua | ff_rc_high | 2.95 uA | 2.016 to 3.024 | met |
+| bound_b | high_ua | ss_rc_low | 2.62 uA | 2.016 to 3.024 | met |
 
 ## Misses
 
-The clamp loop and the cell voltage hold at every crossing. The comparator and the boundaries do not.
+The clamp loop, the cell voltage and the comparator decisions hold at every crossing, and so do both boundaries at the two slow crossings. The misses are all at fast devices and 100 C.
 
-The comparator makes wrong decisions at every crossing. They fall at 0.65 to 1.9 mV of input difference at every corner, and at ff_rc_high also at 3.5 to 3.8 mV on the low side within 100 ns of an input step (edges 2, 14 and 15). Its kick reaches 4.9 mV at ff_hot_low_supply and 12 mV at ff_rc_high.
+The comparator kick is 1.36 mV at ff_hot_low_supply and 3.60 mV at ff_rc_high against 1 mV.
 
-No crossing places a boundary within its limits. Each search bisects the cell resistance over reads at the bench period, and the cell current at each step is printed in the run log. The reads show the following:
+The range A boundaries spread apart at the fast crossings. The low boundary falls to 2.15 uA (-23 %) at ff_rc_high, and the high boundary rises to 15.72 uA (+25 %) at ff_hot_low_supply and 16.21 uA (+29 %) at ff_rc_high.
 
-- At ss_cold and ss_rc_low, every read of the low search is flagged undefined, down to 1.58 uA in range A and 0.32 uA in range B. The high search never reads 1, and reads undefined from 14 to 16 uA upward in range A and from 2.8 uA upward in range B.
-- At ff_rc_high, every read of the low search is flagged undefined and every read of the high search returns 0 with no flag, in both ranges.
-- At ff_hot_low_supply in range B, every read of the low search returns 1 and every read of the high search returns 0 with no flag. In range A the low search brackets at 1.78 uA and the high search returns 0 with no flag.
+The range B low boundary falls to 0.365 uA (-35 %) at ff_hot_low_supply. At ff_rc_high the search did not bracket it, because every read from 0.555 uA down to 0.352 uA was flagged undefined, so the boundary lies below 0.352 uA. signoff prints no value for that search and lists the row as not measured.
 
-The low search reads after an LRS row and the high search after an HRS row, so at ff_rc_high and ff_hot_low_supply the reads lean toward the state of the row read before and not toward the cell.
+## Comparator netlist
+
+The comparator is taken from its schematic. With its extracted netlist in place (a run of the same revision with the comparator's layout listed), nearly every read of the boundary searches was flagged undefined at all four crossings. Only the range B high boundary was bracketed, at ss_cold (3.40 uA) and ss_rc_low (3.23 uA), and both lie above 3.024 uA. The comparator's own configuration holds its extracted netlist at the locked corners only.
 
 ## Not run
 
-- Mismatch samples. Each boundary is one run without mismatch, so no ±3 sigma figure exists for these corners.
-- The column benches (read_a, read_b, readtime_a, readtime_b), startup, power, misuse and the bench cell at these corners.
+- Mismatch samples. No ±3 sigma figure exists for these corners.
+- The column benches (read_a, read_b, readtime_a, readtime_b), startup, power, misuse and the bench cell.
 - sf and fs devices with high or low passives, and tt devices at the supply and temperature extremes.

@@ -24,6 +24,12 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **The load jumped up 10 ns after every preset that followed an LRS read.** With the low preamp's pair body on its tail, the n-well moved with the tail. An LRS read holds the load near 0.9 V, which turns the load side of the pair off. At the preset the tail and its well fell 0.34 V and then recovered over 10 ns, which coupled a 57 mV bump onto the load and put the low boundary 18 to 21 % low. The pair bodies are now at vdd, and the bump is gone.
 
+**The legs' cascode source collapsed between reads.** With both bleed copies moved onto the legs' cascode sources, an idle or HRS read left the cascode with no current, its source node fell from about 1.2 V to 0.45 V, and the next read waited for the leg to charge it again. readtime_a at ss reached 67 ns. Half a copy unit now sits on the load instead, so the active cascode keeps about 0.13 uA.
+
+**Larger latch inputs broke the register timing at ss.** Latch inputs of 4 um2 met the low-tap offset at tt, but the latch then took 5 ns at 2 mV of overdrive at ss, after the register clock, and bound_a at ss read a 1.6 uA cell as undefined. The inputs are back to 1 um2 and the offset row is listed.
+
+**The drawn comparator's latch is slow.** In the column with the extracted comparator, uflag was registered while lo was still falling, so every boundary search failed to bracket. The comparator bench gave 3.2 ns at tt and 11.4 ns at ss for a 2 mV decision, against 1.0 and 4.5 ns on the schematic. The column benches take the comparator's schematic until the latch's wiring is made lighter.
+
 ## Tools and benches
 
 **dlygate4sd3_1 stops ngspice at ss and -40 C.** The kit's pfet_01v8_hvt bin inside that cell fails BSIM4's parameter check there. The delay chains use clkdlybuf4s50_1.
@@ -58,7 +64,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 ## Comparator
 
-**Latch kick above 1 mV.** Common-mode kick from the latch reached the preamp outputs and coupled back through the input pair. Off NMOS overlap capacitors driven from clkb cancel most of it at tt, ss and sf. At ff and fs the fully steered preamp drain pushes the input device into triode and the kick reaches 4.5 to 5 mV; that is still open.
+**Latch kick above 1 mV.** Common-mode kick from the latch reached the preamp outputs and coupled back through the input pair. Off NMOS overlap capacitors driven from clkb cancel most of it at tt, ss and sf. At ff and fs the fully steered preamp drain pushed the input device into triode and the kick reached 4.5 to 5 mV (see the window comparator below).
 
 **Preamp gain of 2 to 3.** The lvt input device reaches only 17 to 20 per volt of gm/Id, so resistor loads cap the gain near gm/Id times the output voltage. The outputs were raised to about 0.32 V for a gain of 5.35 at tt.
 
