@@ -34,7 +34,7 @@ set divider_segments 4
 set null_l 40
 set null_segments 2
 set reference_cap 20
-set miller_cap 11
+set miller_cap 13
 set miller_cap_b 15
 set cap_switch_w 1
 

@@ -134,10 +134,10 @@ C {lab_pin.sym} 1380 770 0 0 {name=l_RZ_p sig_type=std_logic lab=x}
 C {lab_pin.sym} 1380 830 0 0 {name=l_RZ_m sig_type=std_logic lab=zc}
 C {lab_pin.sym} 1360 800 0 0 {name=l_RZ_b sig_type=std_logic lab=vss}
 T {19 kOhm, above 1/gm of the output stage in range B} 1340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1040 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 1040 0 0 {name=CC model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 1010 0 0 {name=l_CC_c0 sig_type=std_logic lab=zc}
 C {lab_pin.sym} 80 1070 0 0 {name=l_CC_c1 sig_type=std_logic lab=og}
-T {0.25 pF alone in range A: crossover 22 to 40 MHz, so the bitline settles in 20 ns} 40 1090 0 0 0.2 0.2 {}
+T {0.34 pF alone in range A: crossover 19 to 35 MHz, so the bitline settles in about 20 ns; 0.25 pF left 49 degrees at ff with the drawn mirror} 40 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 340 1040 0 0 {name=MF L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 1010 0 0 {name=l_MF_d sig_type=std_logic lab=fd}
 C {lab_pin.sym} 320 1040 0 0 {name=l_MF_g sig_type=std_logic lab=fg}
