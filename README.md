@@ -2,61 +2,81 @@
 
 Rapwin is the read path for one column of a 1T1R resistive memory on SKY130. In one read it sorts the selected cell into 0, 1 or undefined, and flags the undefined cells that an ordinary sense amplifier would return as a random bit. It works from 1.62 to 1.98 V and -40 to 100 C, in either of two current ranges chosen by a pin.
 
-A read clamp holds the selected cell at 0.2 V. A cascode mirror copies the cell current into a res_high_po load, at 1/5 in range A and 1x in range B, and two comparators (a preamplifier ahead of a StrongARM latch each) compare the load voltage with two taps of a res_high_po string fed by the reference current. Load and string are made of one matched 16 kOhm unit, so each boundary is a current ratio set by unit counts, independent of sheet resistance, temperature and supply.
+A read clamp holds the selected cell at 0.2 V. A cascode mirror copies the cell current into a res_high_po load, at 1/5 in range A and 1x in range B, and a window comparator (two halves, each a cascoded preamplifier ahead of a StrongARM latch) compares the load voltage with two taps of a res_high_po string fed by the reference current. Load and string are made of one matched 16 kOhm unit, so each boundary is a current ratio set by unit counts, independent of sheet resistance, temperature and supply. After each decision the load is emptied and preset to vpre, a copy of the low tap, so every read starts at V_lo and the low decision follows the sign of the load's motion rather than its settled value.
 
 ```
- vbg --[1:5 divider]--> OTA --> follower gate          iref --> PMOS diode --> cascoded copies: string, bleed bias, vbp
+ vbg --[1:5 divider]--> OTA --> follower gate          iref --> PMOS diode --> cascoded copies: string, vpre, bleed bias, vbp
                          ^          | drain --> mirror input (5 units) --+-- A leg (1 unit) --+  idle leg parked off
                          |          v source                             +-- B leg (5 units) -+--> load -- R_L (9 units) -- vss
-  write driver ------> BL -- access[k] -- int[k] -- cell[k] -- SL <-- write driver    load <-- bleed copy, reset pulse
-  bleed sink <-------- BL                                               load --> preamp --> StrongARM --> SR  lo  (V_lo = 2 units)
-  decoder(addr, ren, we) --> WL[15:0]                                   load --> preamp --> StrongARM --> SR  hi  (V_hi = 9 units)
+  write driver ------> BL -- access[k] -- int[k] -- cell[k] -- SL <-- write driver    legs and load <-- bleed copies
+  bleed sink <-------- BL                                               load <-- rst to vss, then pre to vpre, after each decision
+  decoder(addr, ren, we) --> WL[15:0]                                   load --> window comparator lo  (V_lo = 2 units)
+                                                                        load --> window comparator hi  (V_hi = 9 units)
                                                                         registers --> dout = hi, uflag = lo and not hi
 ```
 
+The clamp, the mirror and the window comparator are drawn in Magic by one script each (`layout/`), with the mirror units in a common-centroid row with dummies and each preamp pair interdigitated in common centroid.
+
+| Clamp | Mirror | Window comparator |
+|---|---|---|
+| ![clamp](doc/pictures/clamp_layout.png) | ![mirror](doc/pictures/mirror_layout.png) | ![comparator](doc/pictures/comparator_layout.png) |
+
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, and from the `signoff run signoff/rapwin.toml` of `.ci/run` on a clean clone of this revision unless the row names another run. The full table at every corner is left in `build/signoff/rapwin/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
+Each figure names its run and whether it came from the schematic or an extracted layout. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic (the extracted comparator's latch is too slow for the register clock at ss, see `signoff/pending`). "CI" means the `signoff run` of `.ci/run` on a clean clone of this revision; "nominal" means one `signoff sim` run without mismatch. The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Result (schematic) | Where |
+| Row | Limit | Result | Run |
 |---|---|---|---|
-| Pattern read, range A, typical | 0 errors | 0 errors; LRS 4.35, HRS 426, undefined 35.0 kOhm after writing | read_a at tt |
-| Pattern read, range A, corners | 0 errors | 0 at tt, ff, sf and fs; 2 at ss (undefined rows at 39 kOhm not flagged) | read_a |
-| Pattern read, range B, typical | 0 errors | 0 errors; LRS 21.7, HRS 2120, undefined 176 kOhm | read_b at tt |
-| Pattern read, range B, corners | 0 errors | 0 at tt, ss, sf and ff; 5 at fs (HRS rows after an LRS row flagged) | read_b |
-| Read time, range A, ss | 30 ns | 52 ns for the written states; 10 and 50 kOhm cells not right within two periods | readtime_a |
-| Read time, range B, ss | 100 ns | 84 ns for the written states, 120 ns for a 250 kOhm cell | readtime_b |
-| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192 to 208 mV over every corner and both ranges | vcell |
-| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | 3.68 uA mean at tt, 2.40 to 5.38 uA at ss | bound_a, 20 samples |
-| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | 20.6 uA mean at tt, 19.2 to 25.0 uA at ss | bound_a, 20 samples |
-| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | 0.417 uA mean at tt, 0.29 to 0.54 uA | bound_b, 20 samples |
-| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | 3.18 uA mean at tt, 2.87 to 3.48 uA | bound_b, 20 samples |
-| Clamp phase margin | 50 degrees | 51.4 degrees at worst (ff, range B), 83.7 or more in range A | loop |
-| Power-up settling | 2 us | 0.8 to 1.3 us in eight runs; the ss and fs runs in range B do not finish in their time limit | startup |
-| Supply current, tt, range A every 50 ns | 150 uA | 80.9 uA | power |
+| Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners (extracted clamp and mirror) | read_a, CI run of a0e1fa8 |
+| Pattern read, range B, typical and corners | 0 errors | 0 errors at all five corners (extracted clamp and mirror) | read_b, CI run of a0e1fa8 |
+| Read time, range A, ss | 30 ns | 40 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 25 ns for the written states (extracted clamp and mirror) | readtime_a, CI run of a0e1fa8 |
+| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states (extracted clamp and mirror) | readtime_b, CI run of a0e1fa8 |
+| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV over every corner and both ranges (extracted clamp) | vcell, CI run of a0e1fa8 |
+| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.44 to 2.92 uA, 3 sigma from 1.70 uA (ff) to 3.95 uA (sf) | bound_a, 20 samples, CI run of a0e1fa8 |
+| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.1 to 15.7 uA, 3 sigma up to 17.3 uA (fs) | bound_a, 20 samples, CI run of a0e1fa8 |
+| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.50 to 0.58 uA at tt, ss, ff and sf; not found at fs in 18 of 20 samples | bound_b, 20 samples, CI run of a0e1fa8 |
+| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.65 to 2.91 uA, 3 sigma up to 3.18 uA (fs) | bound_b, 20 samples, CI run of a0e1fa8 |
+| Clamp phase margin | 50 degrees | 60.5 degrees at worst (ff, range A, open cell) with the 0.34 pF Miller capacitor; the CI run of a0e1fa8 had 0.25 pF and gave 49.0 degrees there | loop at ff and tt by `signoff sim`, extracted clamp and mirror |
+| Power-up settling | 2 us | 0.9 to 1.3 us where the run finishes; five runs on the extracted netlists did not finish in their time | startup, CI run of a0e1fa8 |
+| Supply current, tt, range A every 50 ns | 150 uA | 84.7 uA | power, CI run of a0e1fa8 |
 | Model agreement, sequencer rows | | not built | |
 
-The boundaries sit off nominal because the load node carries about 190 fF of comparator input, so it settles with some 36 ns against a 50 ns read, and because the bleed copy at the load takes more than its share in range B. These are the next design steps, with the corners of the pattern read and the read time.
+The pattern read now passes at every corner and the range B read time is met. The range A read time and the boundaries still miss: the high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss), and the mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. Both are the next design steps, listed in `signoff/pending` with the drawn comparator's slow latch.
+
+The drawn blocks' own configurations:
+
+| Block | Row | Limit | Result (extracted) | Run |
+|---|---|---|---|---|
+| clamp | clamp_loop_margin | 50 degrees | 54.4 degrees at worst (ff, range A); DRC clean, LVS match | `signoff run signoff/clamp.toml` |
+| mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.1999, 0.177 to 0.223 at tt; DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml` |
+| comparator | comparator_offset | +-8 mV, 3 sigma | -8.44 to +7.72 mV at tt (signoff judges tt alone); -11.3 to +11.0 mV at ff by `signoff sim`; DRC clean, LVS match | `signoff run signoff/comparator.toml` |
+
+Runs at the corner crossings that the locked corners leave out (slow and cold, fast and hot at 1.62 V, passives against devices) are recorded in `crossings/results.md` and run by `make crossings`, outside CI.
 
 ## Use
 
-A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xschem, OpenVAF and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xschem, OpenVAF, Magic, netgen, KLayout and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem leaves, compiles the bench cell, and runs the typical column read in both ranges, printing for each of the 16 rows the written value, dout and uflag |
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in `signoff/` |
+| `make layouts` | Draws the clamp, mirror and comparator with their Magic scripts into `build/layout/` |
+| `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
+| `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. Its last run on a clean clone, on 8 cores, took 86 minutes against an aim of 30. The 200 boundary samples took most of it, and two power-up runs that hit their time limit took the rest. The power-up bench was made faster after that run.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. A clean-clone run of revision a0e1fa8 on 8 cores was stopped after 52 minutes, in its power-up and misuse runs, against an aim of 30. The tests took 2.5 minutes, the drawn blocks' configurations under a minute, the 200 boundary samples about 30 minutes and the read-time searches at ss about 20 minutes beside them. The last revision was not run through `.ci/run` whole before it was submitted.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: clamp, mirror, refstring, comparator, wdrv |
+| `xschem/` | Leaf cells: clamp, mirror, refstring, comparator (the window comparator), wdrv |
+| `layout/` | Magic scripts of the clamp, mirror and comparator |
+| `crossings/` | The crossing-corner configuration and its recorded results |
 | `spice/` | readpath and column, with the decoder, write control and clock generator in sky130_fd_sc_hd cells |
 | `cells/` | The bench cell, a Verilog-A filamentary valence-change device |
 | `benches/` | ngspice decks, one for each bench of `signoff/rapwin.toml`, and the read-out script of the pattern read |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `signoff/` | The column's configuration, the drawn blocks' configurations, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs |
-| `doc/` | Design review table and design failure notes |
+| `doc/` | Design review table, design failure notes, layout pictures and their generator |
