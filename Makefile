@@ -3,7 +3,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := clamp mirror refstring comparator wdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+BLOCKS := $(filter-out procedures,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OSDI := build/cells/rapwin_cell.osdi
 CONFIGS := $(wildcard signoff/*.toml)
@@ -26,14 +27,14 @@ build/xschem/%.spice: xschem/%.sch
 # each drawn block is one Magic script run in batch, writing build/layout/NAME.gds
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/procedures.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # layout pictures for the README, committed with their generator
 pictures: layouts
-	$${PYTHON_EXE:-python3} doc/layout_pictures.py $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+	$${PYTHON_EXE:-python3} doc/layout_pictures.py $(BLOCKS)
 
 cell: $(OSDI)
 
