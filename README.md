@@ -65,7 +65,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. A clean-clone run of revision a0e1fa8 on 8 cores was stopped after 52 minutes, in its power-up and misuse runs, against an aim of 30. The tests took 2.5 minutes, the drawn blocks' configurations under a minute, the 200 boundary samples about 30 minutes and the read-time searches at ss about 20 minutes beside them. The last revision was not run through `.ci/run` whole before it was submitted.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. A clean-clone run of revision a0e1fa8 on 8 cores was stopped after 52 minutes, in its power-up and misuse runs, against an aim of 30 (each misuse run takes 4 to 5 minutes alone; five power-up runs on the extracted netlists take more than their 20 minutes). The tests took 2.5 minutes, the drawn blocks' configurations under a minute, the 200 boundary samples about 30 minutes and the read-time searches at ss about 20 minutes beside them. The last revision was not run through `.ci/run` whole before it was submitted.
 
 ## Files
 
