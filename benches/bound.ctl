@@ -33,7 +33,8 @@ foreach boundary low high
   while step lt 5
     let mid = sqrt(r_small*r_large)
     alter rcell = $&mid
-    tran 2n $&tstop
+    * a 5 ns step leaves ngspice free between edges; the measures read at fixed times
+    tran 5n $&tstop
     meas tran qd find v(dout) at=$&ts
     meas tran qu find v(uflag) at=$&ts
     meas tran qi find i(vs1) at=$&tc

@@ -85,10 +85,22 @@ def errors(rows):
     return count
 
 
+def rail_excursion(data, vdd=None):
+    """Largest excursion of sl or bl above vdd or below vss over the whole run, in volts."""
+    vdd = vdd or float(numpy.max(data["v(ren)"]))
+    worst = 0.0
+    for name in ("v(sl)", "v(xcol.bl)"):
+        wave = data[name]
+        worst = max(worst, float(numpy.max(wave)) - vdd, -float(numpy.min(wave)))
+    return worst
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        rows = decode(load(os.path.join(folder, "read.dat")))
+        data = load(os.path.join(folder, "read.dat"))
+        rows = decode(data)
+        excursion = rail_excursion(data)
     except (OSError, ValueError, KeyError) as problem:
         print(f"readout: {problem}", file=sys.stderr)
         return 1
@@ -98,6 +110,7 @@ def main(argv):
     for row, value, dout, uflag, kohm in rows:
         print(f"row{row}_kohm = {kohm:.4g}")
     print(f"errors = {errors(rows)}")
+    print(f"rail_excursion_mv = {excursion * 1e3:.4g}")
     return 0
 
 

@@ -49,7 +49,7 @@ module rapwin_cell(te, be);
   parameter real tcline = 2e-3 from [0:inf);
   parameter real rthline = 6e6 from [0:inf);
   parameter real tnom = 300.0 from (0:inf);
-  parameter real cline = 5e-15 from [0:inf);
+  parameter real cline = 10e-15 from [0:inf);
 
   // ionic migration
   parameter real nu = 1e10 from (0:inf);
@@ -103,7 +103,7 @@ module rapwin_cell(te, be);
     I(ox, be) <+ icell;
 
     // ox needs a capacitance of its own. without one, ngspice can stop with a too small
-    // time step while a cell resets, and values under about 2 fF still do so at some corners.
+    // time step while a cell resets, and 5 fF still did so in a range A pattern write at ff.
     I(ox, be) <+ cline * ddt(V(ox, be));
 
     // filament temperature rise in kK, lagging the oxide power by tauth. only the ionic rate

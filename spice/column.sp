@@ -1,8 +1,7 @@
 .include readpath.sp
 
-* comparator clock, register clock once both latches have decided, then the load emptied (rst) and preset to
-* the low tap (pre); the latches hold their decision, so the load may move from dclk on; while ren is low the
-* load rests at the preset
+* comparator clock, register clock once both latches have decided, then both loads emptied (rst) and preset to
+* copies of their taps (pre); the latches hold their decision, so the loads may move from dclk on
 .subckt clockgen vdd vss clk ren cclk dclk rst pre
 xgate clk ren vss vss vdd vdd cclk0 sky130_fd_sc_hd__and2_1
 xbuf cclk0 vss vss vdd vdd cclk sky130_fd_sc_hd__buf_2
@@ -19,8 +18,15 @@ xcd9 pre_on vss vss vdd vdd cd9 sky130_fd_sc_hd__clkdlybuf4s50_1
 xcd10 cd9 vss vss vdd vdd pre_off sky130_fd_sc_hd__clkdlybuf4s50_1
 xrst pre_on dclk vss vss vdd vdd rst sky130_fd_sc_hd__and2b_1
 xpulse pre_off pre_on vss vss vdd vdd pulse sky130_fd_sc_hd__and2b_1
-xrenb ren vss vss vdd vdd renb sky130_fd_sc_hd__inv_1
-xpre renb pulse vss vss vdd vdd pre sky130_fd_sc_hd__or2_1
+
+* the first preset comes with ren, so an idle column leaves the load off the preset copy, which sags under R_L;
+* it is four delay cells long, because the load starts from wherever the idle time left it
+xrd1 ren vss vss vdd vdd rd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xrd2 rd1 vss vss vdd vdd rd2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xrd3 rd2 vss vss vdd vdd rd3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xrd4 rd3 vss vss vdd vdd ren_late sky130_fd_sc_hd__clkdlybuf4s50_1
+xstart ren_late ren vss vss vdd vdd start sky130_fd_sc_hd__and2b_1
+xpre start pulse vss vss vdd vdd pre sky130_fd_sc_hd__or2_1
 .ends clockgen
 
 * write control

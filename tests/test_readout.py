@@ -18,7 +18,7 @@ def waveforms(dout_bits, uflag_bits, kohm=5.0):
     clk = numpy.where((time >= START + PERIOD - 1e-12) & (phase < PERIOD / 2), VDD, 0.0)
     dout = numpy.zeros_like(time)
     uflag = numpy.zeros_like(time)
-    data = {"time": time, "v(clk)": clk, "v(ren)": ren, "v(sl)": numpy.zeros_like(time)}
+    data = {"time": time, "v(clk)": clk, "v(ren)": ren, "v(sl)": numpy.zeros_like(time), "v(xcol.bl)": numpy.zeros_like(time)}
     for row in range(16):
         edge = START + (row + 1) * PERIOD
         valid = (time >= edge + 3e-9) & (time < edge + 35e-9)
@@ -89,3 +89,36 @@ def test_too_few_edges_fail():
     data["v(clk)"][data["time"] > START + 10 * PERIOD] = 0.0
     with pytest.raises(ValueError):
         readout.decode(data)
+
+
+def test_rails_inside_the_supply_give_no_excursion():
+    data = waveforms(*expected_bits())
+    data["v(sl)"] = numpy.where(data["time"] > START, VDD, 0.2)
+    assert readout.rail_excursion(data) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("sl_peak, bl_dip, worst", [(VDD + 0.3, -0.1, 0.3), (VDD + 0.1, -0.25, 0.25)])
+def test_largest_excursion_of_sl_and_bl(sl_peak, bl_dip, worst):
+    data = waveforms(*expected_bits())
+    data["v(sl)"][len(data["time"]) // 3] = sl_peak
+    data["v(xcol.bl)"][len(data["time"]) // 2] = bl_dip
+    assert readout.rail_excursion(data) == pytest.approx(worst, abs=1e-9)
+
+
+def test_missing_bitline_fails():
+    data = waveforms(*expected_bits())
+    del data["v(xcol.bl)"]
+    with pytest.raises(KeyError):
+        readout.rail_excursion(data)
+
+
+def test_excursion_is_printed_in_millivolts(tmp_path, capsys):
+    data = waveforms(*expected_bits())
+    data["v(sl)"][100] = VDD + 0.3
+    names = list(data)
+    table = numpy.column_stack([data[name] for name in names])
+    bare = [name[2:-1] if name.startswith("v(") else name for name in names]
+    bare = [name[2:-1] + "#branch" if name.startswith("i(") else name for name in bare]
+    numpy.savetxt(tmp_path / "read.dat", table, header=" ".join(bare), comments="")
+    assert readout.main(["readout", str(tmp_path)]) == 0
+    assert "rail_excursion_mv = 300" in capsys.readouterr().out
