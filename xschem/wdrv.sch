@@ -54,12 +54,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 340 320 0 0 {name=CMBL model=cap_mim_m3_1 W=7 
 C {lab_pin.sym} 340 290 0 0 {name=l_CMBL_c0 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 340 350 0 0 {name=l_CMBL_c1 sig_type=std_logic lab=blg}
 T {about 100 fF, a slow bl rise keeps the floating cell nodes of HRS rows near sl} 300 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MBGU L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MBGU L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 350 0 0 {name=l_MBGU_d sig_type=std_logic lab=blg}
 C {lab_pin.sym} 580 320 0 0 {name=l_MBGU_g sig_type=std_logic lab=blh}
 C {lab_pin.sym} 620 290 0 0 {name=l_MBGU_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 320 0 0 {name=l_MBGU_b sig_type=std_logic lab=vdd}
-T {weak, so the gate returns over some 20 ns after a set and the capacitor does not kick bl above vdd} 560 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 320 0 0 {name=MBGDS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 290 0 0 {name=l_MBGDS_d sig_type=std_logic lab=blg}
 C {lab_pin.sym} 840 320 0 0 {name=l_MBGDS_g sig_type=std_logic lab=blh}
@@ -103,12 +102,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 560 0 0 {name=CMIL model=cap_mim_m3_1 W=7
 C {lab_pin.sym} 1120 530 0 0 {name=l_CMIL_c0 sig_type=std_logic lab=sl}
 C {lab_pin.sym} 1120 590 0 0 {name=l_CMIL_c1 sig_type=std_logic lab=slg}
 T {about 100 fF, sl rises at the gate current over this capacitor} 1080 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 560 0 0 {name=MSGU L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 560 0 0 {name=MSGU L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 590 0 0 {name=l_MSGU_d sig_type=std_logic lab=slg}
 C {lab_pin.sym} 1360 560 0 0 {name=l_MSGU_g sig_type=std_logic lab=slh}
 C {lab_pin.sym} 1400 530 0 0 {name=l_MSGU_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 560 0 0 {name=l_MSGU_b sig_type=std_logic lab=vdd}
-T {weak, so the gate returns over some 20 ns after a reset and the capacitor does not kick sl above vdd} 1340 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 800 0 0 {name=MSGDS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 770 0 0 {name=l_MSGDS_d sig_type=std_logic lab=slg}
 C {lab_pin.sym} 60 800 0 0 {name=l_MSGDS_g sig_type=std_logic lab=slh}

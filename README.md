@@ -2,7 +2,7 @@
 
 Rapwin is the read path for one column of a 1T1R resistive memory on SKY130. In one read it sorts the selected cell into 0, 1 or undefined, and flags the undefined cells that an ordinary sense amplifier would return as a random bit. It works from 1.62 to 1.98 V and -40 to 100 C, in either of two current ranges chosen by a pin.
 
-A read clamp holds the selected cell at 0.2 V. A cascode mirror copies the cell current into a res_high_po load, at 1/5 in range A and 1x in range B, and a window comparator (two halves, each a cascoded preamplifier ahead of a StrongARM latch) compares the load voltage with two taps of a res_high_po string fed by the reference current. Load and string are made of one matched 16 kOhm unit, so each boundary is a current ratio set by unit counts, independent of sheet resistance, temperature and supply. After each decision the load is emptied and preset to vpre, a copy of the low tap, so every read starts at V_lo and the low decision follows the sign of the load's motion rather than its settled value.
+A read clamp holds the selected cell at 0.2 V. A cascode mirror copies the cell current into a res_high_po load, at 1/5 in range A and 1x in range B, and a window comparator (two halves, each a cascoded preamplifier ahead of a StrongARM latch) compares the load voltage with two taps of a res_high_po string fed by the reference current. Load and string are made of one matched 16 kOhm unit, so each boundary is a current ratio set by unit counts, independent of sheet resistance, temperature and supply. After each decision the load is emptied and preset to vpre, a copy of the low tap, so every read starts at V_lo and the low decision follows the sign of the load's motion rather than its settled value. The first read after ren rises gets its preset from ren itself, and the load is left alone while ren is low.
 
 ```
  vbg --[1:5 divider]--> OTA --> follower gate          iref --> PMOS diode --> cascoded copies: string, vpre, bleed bias, vbp
@@ -23,25 +23,26 @@ The clamp, the mirror and the window comparator are drawn in Magic by one script
 
 ## Results
 
-Each figure names its run and whether it came from the schematic or an extracted layout. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic (the extracted comparator's latch is too slow for the register clock at ss, see `signoff/pending`). "CI" means the `signoff run` of `.ci/run` on a clean clone of this revision; "nominal" means one `signoff sim` run without mismatch. The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
+Each figure names its run and whether it came from the schematic or an extracted layout. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic (the extracted comparator's latch is too slow for the register clock at ss, see `signoff/pending`). "CI of 7f80b03" means the `signoff run` of `.ci/run` on a clean clone of revision 7f80b03, which differs from this one only in the write drivers' gate pull-ups (weak there, see `doc/failures.md`); they act in writes alone, so the read-time, boundary, cell-voltage, loop, power and comparator figures below hold for this revision. The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners (extracted clamp and mirror) | read_a, CI run of a0e1fa8 |
-| Pattern read, range B, typical and corners | 0 errors | 0 errors at all five corners (extracted clamp and mirror) | read_b, CI run of a0e1fa8 |
-| Read time, range A, ss | 30 ns | 40 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 25 ns for the written states (extracted clamp and mirror) | readtime_a, CI run of a0e1fa8 |
-| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states (extracted clamp and mirror) | readtime_b, CI run of a0e1fa8 |
-| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV over every corner and both ranges (extracted clamp) | vcell, CI run of a0e1fa8 |
-| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.44 to 2.92 uA, 3 sigma from 1.70 uA (ff) to 3.95 uA (sf) | bound_a, 20 samples, CI run of a0e1fa8 |
-| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.1 to 15.7 uA, 3 sigma up to 17.3 uA (fs) | bound_a, 20 samples, CI run of a0e1fa8 |
-| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.50 to 0.58 uA at tt, ss, ff and sf; not found at fs in 18 of 20 samples | bound_b, 20 samples, CI run of a0e1fa8 |
-| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.65 to 2.91 uA, 3 sigma up to 3.18 uA (fs) | bound_b, 20 samples, CI run of a0e1fa8 |
-| Clamp phase margin | 50 degrees | 60.5 degrees at worst (ff, range A, open cell) with the 0.34 pF Miller capacitor; the CI run of a0e1fa8 had 0.25 pF and gave 49.0 degrees there | loop at ff and tt by `signoff sim`, extracted clamp and mirror |
-| Power-up settling | 2 us | 0.9 to 1.3 us where the run finishes; five runs on the extracted netlists did not finish in their time | startup, CI run of a0e1fa8 |
-| Supply current, tt, range A every 50 ns | 150 uA | 84.7 uA | power, CI run of a0e1fa8 |
+| Pattern read, range A, typical and corners | 0 errors | 0 errors at tt, ss, ff, sf and fs (extracted clamp and mirror) | read_a, scratch runs of the bench on this revision's netlists, one per corner |
+| Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 1 error at sf, an HRS row after an LRS row (extracted clamp and mirror) | read_b, scratch runs of the bench on this revision's netlists, one per corner |
+| Read time, range A, ss | 30 ns | 46 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 28 ns for the written states (extracted clamp and mirror) | readtime_a, CI of 7f80b03 |
+| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states (extracted clamp and mirror) | readtime_b, CI of 7f80b03 |
+| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 208.0 mV over every corner and both ranges (extracted clamp) | vcell, CI of 7f80b03 |
+| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.43 to 3.07 uA, 3 sigma from 1.72 uA (fs) to 3.79 uA (sf) | bound_a, 20 samples, CI of 7f80b03 |
+| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 16.0 uA, 3 sigma up to 17.2 uA (fs) | bound_a, 20 samples, CI of 7f80b03 |
+| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.47 to 0.56 uA at tt, ss, ff and sf, 3 sigma from 0.32 uA; not found at fs | bound_b, 20 samples, CI of 7f80b03 |
+| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.62 to 2.91 uA, 3 sigma up to 3.20 uA (fs) | bound_b, 20 samples, CI of 7f80b03 |
+| Clamp phase margin | 50 degrees | 57.1 degrees at worst (ff, range B) | loop, CI of 7f80b03, extracted clamp and mirror |
+| Power-up settling | 2 us | 0.9 to 1.3 us where the run ends (ff and fs, ss in range B); five runs stall near 77 ns of the supply ramp | startup, CI of 7f80b03 |
+| Supply current, tt, range A every 50 ns | 150 uA | 84.4 uA | power, CI of 7f80b03 |
+| sl and bl within the rails | 100 mV | 243 to 559 mV: sl is kicked above vdd when a reset ends and dips under vss at the start of some writes | read_a and read_b, scratch runs of the benches on this revision's netlists |
 | Model agreement, sequencer rows | | not built | |
 
-The pattern read now passes at every corner and the range B read time is met. The range A read time and the boundaries still miss: the high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss), and the mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. Both are the next design steps, listed in `signoff/pending` with the drawn comparator's slow latch.
+The range A read time, the boundaries, the rail excursion and one range B read at sf still miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss); a load of its own for the high half fixed the high boundary at tt but slowed the mirror input, and was taken out. The mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. These are listed in `signoff/pending` with the drawn comparator's slow latch and the power-up runs that stall.
 
 The drawn blocks' own configurations:
 
@@ -65,7 +66,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. A clean-clone run of revision a0e1fa8 on 8 cores was stopped after 52 minutes, in its power-up and misuse runs, against an aim of 30 (each misuse run takes 4 to 5 minutes alone; five power-up runs on the extracted netlists take more than their 20 minutes). The tests took 2.5 minutes, the drawn blocks' configurations under a minute, the 200 boundary samples about 30 minutes and the read-time searches at ss about 20 minutes beside them. The last revision was not run through `.ci/run` whole before it was submitted.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. The clean-clone run of revision 7f80b03 on 8 cores took 55 minutes (3302 s), against an aim of 30, with scratch runs beside it. The 200 boundary samples took about 25 minutes, the read-time searches at ss about 13 minutes each beside them, and five power-up runs were stopped at their 10-minute limit.
 
 ## Files
 

@@ -34,7 +34,9 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **The preset copies sagged while the column was idle.** The preset switch was held on while ren was low, so R_L loaded vpre and the first read after an idle time started 3 to 10 % under V_lo. The first preset now comes with ren, as a pulse two delay cells long, and the load is left alone while ren is low.
 
-**sl was kicked above vdd at the end of a reset.** The gate pull-up of the slewed sl driver turned its PMOS off in well under a nanosecond, and the Miller capacitor coupled that gate step onto sl: the pattern read reached 2.18 V at tt and 2.10 V at ss, where vdd is 1.62 V. The gate pull-ups of both drivers are now weak (W=0.42, L=1), so the gates return over some 20 ns and sl and bl stay within 100 mV of vdd in the pattern reads that were run. sl still dips 0.16 to 0.20 V under vss at the start of some writes, which is listed.
+**sl is kicked above vdd at the end of a reset.** The gate pull-up of the slewed sl driver turns its PMOS off in well under a nanosecond, and the Miller capacitor couples that gate step onto sl: the pattern read reached 2.18 V at tt and 2.10 V at ss, where vdd is 1.62 V. Weak gate pull-ups (W=0.42, L=1) on both drivers brought the kick down to 19 mV at ff, but then bl stayed high for some 20 ns after a SET, and an HRS row read 5 ns after a SET of another row was set itself at every corner (misuse_read_after_set 98 to 99 %). The pull-ups are back at W=1, L=0.15, and the rail excursion rows are listed.
+
+**An HRS row after an LRS row read 1 at sf.** In range B at sf, and in range A at sf in one run, the register kept the 1 of the LRS row although the comparator's high output had fallen 2.7 ns before the register clock, in a run that saved those nodes. The outcome changes with the integration step (1 or 0.5 ns), the bench cell's capacitor and the write drivers' gate pull-ups, so the cause is not found yet, and the range B row is listed.
 
 ## Tools and benches
 
