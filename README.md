@@ -23,23 +23,23 @@ The clamp, the mirror and the window comparator are drawn in Magic by one script
 
 ## Results
 
-Each figure names its run and whether it came from the schematic or an extracted layout. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic (the extracted comparator's latch is too slow for the register clock at ss, see `signoff/pending`). "CI of 7f80b03" means the `signoff run` of `.ci/run` on a clean clone of revision 7f80b03, which differs from this one only in the write drivers' gate pull-ups (weak there, see `doc/failures.md`); they act in writes alone, so the read-time, boundary, cell-voltage, loop, power and comparator figures below hold for this revision. The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
+Each figure names its run and whether it came from the schematic or an extracted layout. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic (the extracted comparator's latch is too slow for the register clock at ss, see `signoff/pending`). "CI of 8878a8a" means the `signoff run` of `.ci/run` on a clean clone of revision 8878a8a, whose circuits and benches are those of this revision. The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Result | Run |
+| Row | Limit | Result (extracted clamp and mirror) | Run |
 |---|---|---|---|
-| Pattern read, range A, typical and corners | 0 errors | 0 errors at tt, ss, ff, sf and fs (extracted clamp and mirror) | read_a, scratch runs of the bench on this revision's netlists, one per corner |
-| Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 1 error at sf, an HRS row after an LRS row (extracted clamp and mirror) | read_b, scratch runs of the bench on this revision's netlists, one per corner |
-| Read time, range A, ss | 30 ns | 46 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 28 ns for the written states (extracted clamp and mirror) | readtime_a, CI of 7f80b03 |
-| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states (extracted clamp and mirror) | readtime_b, CI of 7f80b03 |
-| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 208.0 mV over every corner and both ranges (extracted clamp) | vcell, CI of 7f80b03 |
-| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.43 to 3.07 uA, 3 sigma from 1.72 uA (fs) to 3.79 uA (sf) | bound_a, 20 samples, CI of 7f80b03 |
-| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 16.0 uA, 3 sigma up to 17.2 uA (fs) | bound_a, 20 samples, CI of 7f80b03 |
-| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.47 to 0.56 uA at tt, ss, ff and sf, 3 sigma from 0.32 uA; not found at fs | bound_b, 20 samples, CI of 7f80b03 |
-| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.62 to 2.91 uA, 3 sigma up to 3.20 uA (fs) | bound_b, 20 samples, CI of 7f80b03 |
-| Clamp phase margin | 50 degrees | 57.1 degrees at worst (ff, range B) | loop, CI of 7f80b03, extracted clamp and mirror |
-| Power-up settling | 2 us | 0.9 to 1.3 us where the run ends (ff and fs, ss in range B); five runs stall near 77 ns of the supply ramp | startup, CI of 7f80b03 |
-| Supply current, tt, range A every 50 ns | 150 uA | 84.4 uA | power, CI of 7f80b03 |
-| sl and bl within the rails | 100 mV | 243 to 559 mV: sl is kicked above vdd when a reset ends and dips under vss at the start of some writes | read_a and read_b, scratch runs of the benches on this revision's netlists |
+| Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners | read_a, CI of 8878a8a |
+| Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 1 error at sf, an HRS row after an LRS row | read_b, CI of 8878a8a |
+| Read time, range A, ss | 30 ns | 43 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 25 ns for the written states | readtime_a, CI of 8878a8a |
+| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states | readtime_b, CI of 8878a8a |
+| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 208.0 mV over every corner and both ranges | vcell, CI of 8878a8a |
+| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.48 to 3.11 uA, 3 sigma from 1.81 uA (ff) to 3.86 uA (sf) | bound_a, 20 samples, CI of 8878a8a |
+| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 15.9 uA, 3 sigma up to 17.3 uA (fs), one fs sample not bracketed | bound_a, 20 samples, CI of 8878a8a |
+| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.48 to 0.57 uA at tt, ss, ff and sf, 3 sigma 0.30 to 0.71 uA; not found at fs | bound_b, 20 samples, CI of 8878a8a |
+| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.62 to 2.91 uA, 3 sigma up to 3.20 uA (fs) | bound_b, 20 samples, CI of 8878a8a |
+| Clamp phase margin | 50 degrees | 56.8 degrees at worst (ff, range B) | loop, CI of 8878a8a |
+| Power-up settling | 2 us | 0.9 to 1.1 us where the run ends (ff and fs, sf in range A); five runs stall near 77 ns of the supply ramp | startup, CI of 8878a8a |
+| Supply current, tt, range A every 50 ns | 150 uA | 84.4 uA | power, CI of 8878a8a |
+| sl and bl within the rails | 100 mV | 243 to 559 mV: sl is kicked above vdd when a reset ends and dips under vss at the start of some writes | read_a and read_b, CI of 8878a8a |
 | Model agreement, sequencer rows | | not built | |
 
 The range A read time, the boundaries, the rail excursion and one range B read at sf still miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss); a load of its own for the high half fixed the high boundary at tt but slowed the mirror input, and was taken out. The mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. These are listed in `signoff/pending` with the drawn comparator's slow latch and the power-up runs that stall.
@@ -48,8 +48,8 @@ The drawn blocks' own configurations:
 
 | Block | Row | Limit | Result (extracted) | Run |
 |---|---|---|---|---|
-| clamp | clamp_loop_margin | 50 degrees | 54.4 degrees at worst (ff, range A); DRC clean, LVS match | `signoff run signoff/clamp.toml` |
-| mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.1999, 0.177 to 0.223 at tt; DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml` |
+| clamp | clamp_loop_margin | 50 degrees | 62.7 degrees at worst (ff, range B); DRC clean, LVS match | `signoff run signoff/clamp.toml`, CI of 8878a8a |
+| mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.1999, 0.177 to 0.223 at tt; DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml`, CI of 8878a8a |
 | comparator | comparator_offset | +-8 mV, 3 sigma | -8.44 to +7.72 mV at tt (signoff judges tt alone); -11.3 to +11.0 mV at ff by `signoff sim`; DRC clean, LVS match | `signoff run signoff/comparator.toml` |
 
 Runs at the corner crossings that the locked corners leave out (slow and cold, fast and hot at 1.62 V, passives against devices) are recorded in `crossings/results.md` and run by `make crossings`, outside CI.
@@ -66,7 +66,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. The clean-clone run of revision 7f80b03 on 8 cores took 55 minutes (3302 s), against an aim of 30, with scratch runs beside it. The 200 boundary samples took about 25 minutes, the read-time searches at ss about 13 minutes each beside them, and five power-up runs were stopped at their 10-minute limit.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. The clean-clone run of revision 8878a8a on 8 cores took 50 minutes (3007 s), against an aim of 30. The 200 boundary samples, the read-time searches at ss (about 13 minutes each) and five power-up runs that stall until their 10-minute limit take most of it; the tests took 2.6 minutes.
 
 ## Files
 
