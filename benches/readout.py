@@ -47,10 +47,15 @@ def sample(time, signal, at):
     return float(numpy.interp(at, time, signal))
 
 
+def supply(data):
+    """ren swings from vss to vdd, so its top is the supply of the run."""
+    return float(numpy.max(data["v(ren)"]))
+
+
 def decode(data, vdd=None):
     """Rows as (row, written, dout, uflag, kohm); edge j after ren rises ends the read of row j."""
     time = data["time"]
-    vdd = vdd or float(numpy.max(data["v(ren)"]))
+    vdd = vdd or supply(data)
     half = vdd / 2
     start = rising_edges(time, data["v(ren)"], half)
     if len(start) != 1:
@@ -87,7 +92,7 @@ def errors(rows):
 
 def rail_excursion(data, vdd=None):
     """Largest excursion of sl or bl above vdd or below vss over the whole run, in volts."""
-    vdd = vdd or float(numpy.max(data["v(ren)"]))
+    vdd = vdd or supply(data)
     worst = 0.0
     for name in ("v(sl)", "v(xcol.bl)"):
         wave = data[name]

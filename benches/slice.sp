@@ -1,8 +1,8 @@
 * read slice: the read path with its clock generator, write driver in read and all 16 access devices;
 * row 0 (rprev) is read for one period from t0, then row 1 (rcell) for one period, then row 1 again
 
-* the slice holds resistor cells alone, so it integrates by the trapezoidal rule: on one bound_a sample at tt
-* this took 30 % less time than gear and moved both boundaries by under 0.01 %
+* the slice holds resistor cells alone, so it integrates by the trapezoidal rule: with the 5 ns step of the
+* boundary search this took 30 % less time than gear and moved four samples' boundaries by under 0.1 %
 .option method=trap
 
 * pins through gates with real edges

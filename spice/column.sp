@@ -1,7 +1,7 @@
 .include readpath.sp
 
-* comparator clock, register clock once both latches have decided, then both loads emptied (rst) and preset to
-* copies of their taps (pre); the latches hold their decision, so the loads may move from dclk on
+* comparator clock, register clock once both latches have decided, then the load emptied (rst) and preset to
+* the low tap (pre); the latches hold their decision, so the load may move from dclk on
 .subckt clockgen vdd vss clk ren cclk dclk rst pre
 xgate clk ren vss vss vdd vdd cclk0 sky130_fd_sc_hd__and2_1
 xbuf cclk0 vss vss vdd vdd cclk sky130_fd_sc_hd__buf_2

@@ -32,7 +32,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **A load of its own for the high half slowed the mirror.** With one load preset to the low tap, a read near the high boundary climbs from V_lo to V_hi with R_L C near 20 ns at ss, so the range A high boundary came out 12 to 25 % high in the 20-sample runs. A second pair of mirror legs fed a second load for the high half, emptied with the first and preset to a copy of the upper tap. In scratch runs with the drawn clamp and mirror (tt, no mismatch) the high boundary came to 12.9 uA against 13.7 uA before. The second B leg added 40 um2 of gate to the mirror input, and readtime_b at ss rose from 90 to 120 ns. With range B kept on one load through a select switch, readtime_a at ss still rose from 43 to 55 ns, readtime_b came to 102 ns, and read_b at fs read five HRS rows after LRS rows as undefined, because bl was still 18 % high when those reads ended. The change was taken out, and the high decision waits for the load as before.
 
-**The preset copies sagged while the column was idle.** The preset switch was held on while ren was low, so R_L loaded vpre and the first read after an idle time started 3 to 10 % under V_lo. The first preset now comes with ren, as a pulse two delay cells long, and the load is left alone while ren is low.
+**The preset copies sagged while the column was idle.** The preset switch was held on while ren was low, so R_L loaded vpre and the first read after an idle time started 3 to 10 % under V_lo. The first preset now comes with ren, as a pulse four delay cells long, and the load is left alone while ren is low. With a pulse two cells long, readtime_b at ss rose from 90 to 102 ns for the 250 kOhm limit cell read from idle.
 
 **sl is kicked above vdd at the end of a reset.** The gate pull-up of the slewed sl driver turns its PMOS off in well under a nanosecond, and the Miller capacitor couples that gate step onto sl: the pattern read reached 2.18 V at tt and 2.10 V at ss, where vdd is 1.62 V. Weak gate pull-ups (W=0.42, L=1) on both drivers brought the kick down to 19 mV at ff, but then bl stayed high for some 20 ns after a SET, and an HRS row read 5 ns after a SET of another row was set itself at every corner (misuse_read_after_set 98 to 99 %). The pull-ups are back at W=1, L=0.15, and the rail excursion rows are listed.
 
@@ -54,7 +54,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **The read-time fake counted the word line's kick.** On the two-row slice the fake read path sensed every current into bl, including the charge that the rising word line couples through the access device. Its filter then started 57 mV below zero and read times from idle came out 1 to 1.5 ns late. The fake now clips the sensed current at zero.
 
-**The power-up run stalled with gear integration.** On the extracted mirror, ngspice repeated one time point near 77 ns of the supply ramp (tt, range A) and never reached the end of the 20-minute limit, with or without a smaller step, a larger gmin or maxord 2. The power-up bench holds resistor cells alone, so it integrates by the trapezoidal rule, and that run takes 2 minutes. The trapezoidal rule does not cure it everywhere: at tt in range B it stops with too small a time step at the same point of the ramp, and the runs at ss and sf still stall. The cause in the extracted mirror is not found yet: with gear, the first 102 ns at tt in range A took 14 s with the schematic mirror and the extracted clamp, and did not end with the extracted mirror. The boundary slice does the same and runs 30 % faster, with boundaries within 0.1 % of gear in four samples. The read-time slice stays on gear, because its read times moved by up to 30 ns under trapezoidal integration with a 5 ns step.
+**The power-up run stalled with gear integration.** On the extracted mirror, ngspice repeated one time point near 77 ns of the supply ramp (tt, range A) and never reached the end of the 20-minute limit, with or without a smaller step, a larger gmin or maxord 2. The power-up bench holds resistor cells alone, so it integrates by the trapezoidal rule, and that run takes 2 minutes. The trapezoidal rule does not cure it everywhere: at tt in range B it stops with too small a time step at the same point of the ramp, and in the clean-clone run of 8878a8a the runs at tt and ss in both ranges and at sf in range B stalled until their limit. The cause in the extracted mirror is not found yet: with gear, the first 102 ns at tt in range A took 14 s with the schematic mirror and the extracted clamp, and did not end with the extracted mirror. The boundary slice does the same and runs 30 % faster, with boundaries within 0.1 % of gear in four samples. The read-time slice stays on gear, because its read times moved by up to 30 ns under trapezoidal integration with a 5 ns step.
 
 **The bench cell's reset stopped the pattern write at ff.** read_a at ff ended with too small a time step during a reset, at 714 ns in one run and 315 ns in another. A 10 fF capacitor on the cell's oxide node, in place of 5 fF, moved the stop to a later reset; gmin, maxord 2, 50 Newton iterations a step and 20 fF did not help. A 0.5 ns step took the whole range A pattern through at ff, so both pattern benches step at 0.5 ns.
 
