@@ -39,6 +39,7 @@ vclk clk_i 0 pulse(0 {vdd} 150n 100p 100p 24.9n 50n)
 set num_threads=1
 let vhalf = vdd_level/2
 let ones = 0
+let flagless = 0
 let wrong = 0
 let k = 0
 let ts = 0
@@ -92,11 +93,14 @@ let k = 0
 while k lt 6
   let ts = hrs_edges[k] + 20n
   meas tran qd find v(dout) at=$&ts
+  meas tran qu find v(uflag) at=$&ts
   let ones = ones + (qd gt vhalf)
+  let flagless = flagless + (qu lt vhalf)
   let k = k + 1
 end
 let false_ones_no_iref = ones
-print false_ones_no_iref
+let unflagged_no_iref = flagless
+print false_ones_no_iref unflagged_no_iref
 alter @iiref[dc] = 2.52u
 alter @vbgs[dc] = 0
 let ones = 0

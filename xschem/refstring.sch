@@ -14,6 +14,7 @@ C {opin.sym} -160 260 0 0 {name=p7 lab=vlo}
 C {opin.sym} -160 290 0 0 {name=p8 lab=vhi}
 C {ipin.sym} -160 320 0 0 {name=p9 lab=rst}
 C {ipin.sym} -160 350 0 0 {name=p10 lab=pre}
+C {opin.sym} -160 380 0 0 {name=p11 lab=nobias}
 C {sky130_fd_pr/pfet_01v8.sym} 80 80 0 0 {name=MREF L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 110 0 0 {name=l_MREF_d sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 60 80 0 0 {name=l_MREF_g sig_type=std_logic lab=iref}
@@ -232,3 +233,44 @@ C {lab_pin.sym} 60 2300 0 0 {name=l_MPSW_g sig_type=std_logic lab=pre}
 C {lab_pin.sym} 100 2270 0 0 {name=l_MPSW_s sig_type=std_logic lab=load}
 C {lab_pin.sym} 100 2300 0 0 {name=l_MPSW_b sig_type=std_logic lab=vss}
 T {narrow, so its charge at release moves the load under 5 mV} 40 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 80 2600 0 0 {name=MBOK0 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 2570 0 0 {name=l_MBOK0_d sig_type=std_logic lab=nobias}
+C {lab_pin.sym} 60 2600 0 0 {name=l_MBOK0_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 100 2630 0 0 {name=l_MBOK0_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 2600 0 0 {name=l_MBOK0_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2600 0 0 {name=MBOK1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2570 0 0 {name=l_MBOK1_d sig_type=std_logic lab=nobias}
+C {lab_pin.sym} 320 2600 0 0 {name=l_MBOK1_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 360 2630 0 0 {name=l_MBOK1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2600 0 0 {name=l_MBOK1_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=MBOK2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 0 {name=l_MBOK2_d sig_type=std_logic lab=nobias}
+C {lab_pin.sym} 580 2600 0 0 {name=l_MBOK2_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 620 2630 0 0 {name=l_MBOK2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 2600 0 0 {name=l_MBOK2_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 860 2600 0 0 {name=MBOK3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 2570 0 0 {name=l_MBOK3_d sig_type=std_logic lab=nobias}
+C {lab_pin.sym} 840 2600 0 0 {name=l_MBOK3_g sig_type=std_logic lab=vbnb}
+C {lab_pin.sym} 880 2630 0 0 {name=l_MBOK3_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 2600 0 0 {name=l_MBOK3_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 80 2840 0 0 {name=MKEEP0 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 2870 0 0 {name=l_MKEEP0_d sig_type=std_logic lab=nobias}
+C {lab_pin.sym} 60 2840 0 0 {name=l_MKEEP0_g sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 2810 0 0 {name=l_MKEEP0_s sig_type=std_logic lab=keep1}
+C {lab_pin.sym} 100 2840 0 0 {name=l_MKEEP0_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2840 0 0 {name=MKEEP1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 2870 0 0 {name=l_MKEEP1_d sig_type=std_logic lab=keep1}
+C {lab_pin.sym} 320 2840 0 0 {name=l_MKEEP1_g sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2810 0 0 {name=l_MKEEP1_s sig_type=std_logic lab=keep2}
+C {lab_pin.sym} 360 2840 0 0 {name=l_MKEEP1_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2840 0 0 {name=MKEEP2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2870 0 0 {name=l_MKEEP2_d sig_type=std_logic lab=keep2}
+C {lab_pin.sym} 580 2840 0 0 {name=l_MKEEP2_g sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 2810 0 0 {name=l_MKEEP2_s sig_type=std_logic lab=keep3}
+C {lab_pin.sym} 620 2840 0 0 {name=l_MKEEP2_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 860 2840 0 0 {name=MKEEP3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 2870 0 0 {name=l_MKEEP3_d sig_type=std_logic lab=keep3}
+C {lab_pin.sym} 840 2840 0 0 {name=l_MKEEP3_g sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 2810 0 0 {name=l_MKEEP3_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 2840 0 0 {name=l_MKEEP3_b sig_type=std_logic lab=vdd}
+T {bias detector: four vbnb units sink 1 uA against a keeper of 70 to 240 nA, so nobias rises only when iref is missing} 40 2650 0 0 0.2 0.2 {}

@@ -38,6 +38,8 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **An HRS row after an LRS row read 1 at sf.** In range B at sf, and in range A at sf in one run, the register kept the 1 of the LRS row although the comparator's high output had fallen 2.7 ns before the register clock, in a run that saved those nodes. The outcome changes with the integration step (1 or 0.5 ns), the bench cell's capacitor and the write drivers' gate pull-ups, so the cause is not found yet, and the range B row is listed.
 
+**With the reference current missing, HRS reads returned 1 at ff and fs.** The bench takes iref away and leaves the 100 MOhm of its source, so the bias falls to about 1/200 of its value. The load and both taps then sit within 2 mV of vss, the preamps have no tail current, and the latches decided on their own history (2 of 6 HRS reads returned 1 at ff). A bias detector now sits in the reference block: four vbnb units sink about 1 uA against a keeper of four W=0.42 L=20 PMOS in series (70 to 240 nA over the corners), so its node rises only when iref is missing. The read path then holds dout at 0 and raises uflag.
+
 ## Tools and benches
 
 **dlygate4sd3_1 stops ngspice at ss and -40 C.** The kit's pfet_01v8_hvt bin inside that cell fails BSIM4's parameter check there. The delay chains use clkdlybuf4s50_1.
