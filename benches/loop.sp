@@ -54,7 +54,7 @@ xacc15 bl 0 int15 0 sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad='int((nf+1)/2) * W/nf 
 rcell15 int15 sl 6k
 
 * source line held by the write driver in read
-xwdrv vdd 0 bl sl 0 0 0 vdd rngb vbnb wdrv
+xwdrv vdd 0 bl sl 0 0 0 vdd rngb vbnb vdd wdrv
 csl sl 0 30f
 
 .control

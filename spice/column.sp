@@ -34,7 +34,7 @@ xpre start pulse vss vss vdd vdd pre sky130_fd_sc_hd__or2_1
 * waits with its word line off
 * after a reset sl is left to the weak ramp sink of the write driver until the next read or write, because
 * a fast fall would leave the floating cell nodes of the other rows high and set their cells
-.subckt writectl vdd vss ren we wd wr fo blh bll slh sll
+.subckt writectl vdd vss ren we wd wr fo blh bll slh sll slk
 xwr ren we vss vss vdd vdd wr sky130_fd_sc_hd__and2b_1
 xwdl wd wr vss vss vdd vdd wdl sky130_fd_sc_hd__dlxtp_1
 xwd1 wr vss vss vdd vdd wd1 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -55,10 +55,17 @@ xwd15 wd14 vss vss vdd vdd wd15 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwd16 wd15 vss vss vdd vdd wed sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * set, reset and the ramp after a reset
+* slh waits for wd2, because wdl settles after wr rises, and a glitch on slh would drop the sl driver's gate and
+* pull the floating sl under vss. sll lets go of sl one cell after slh rises, so that first drop happens while sl
+* is still held.
 xblh wr wdl vss vss vdd vdd blh sky130_fd_sc_hd__and2_1
-xslh wdl wr vss vss vdd vdd slh sky130_fd_sc_hd__and2b_1
+xslh wdl wr wd2 vss vss vdd vdd slh sky130_fd_sc_hd__and3b_1
+xsld wdl wr wd3 vss vss vdd vdd sld sky130_fd_sc_hd__and3b_1
 xramp wdl ren we vss vss vdd vdd ramp sky130_fd_sc_hd__nor3_1
-xsll slh ramp vss vss vdd vdd sll sky130_fd_sc_hd__nor2_1
+xsll sld ramp vss vss vdd vdd sll sky130_fd_sc_hd__nor2_1
+
+* sl keeper for the write end after a reset
+xslk ramp wed vss vss vdd vdd slk sky130_fd_sc_hd__nand2_1
 
 * follower off and bl low until the write end is over, even if ren rises first
 xfo wr wed vss vss vdd vdd fo sky130_fd_sc_hd__or2_1
@@ -102,10 +109,10 @@ xrng range_b vss vss vdd vdd rngb sky130_fd_sc_hd__buf_1
 xenr fo ren vss vss vdd vdd enr sky130_fd_sc_hd__and2b_1
 xen wr enr vss vss vdd vdd en sky130_fd_sc_hd__or2_1
 xclock vdd vss clk ren cclk dclk rst pre clockgen
-xwrite vdd vss ren we wd wr fo blh bll slh sll writectl
+xwrite vdd vss ren we wd wr fo blh bll slh sll slk writectl
 xdecode vdd vss a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 decoder
 xread vdd vss vbg iref bl fo rngb cclk dclk rst pre dout uflag vbp vbnb gate gate readpath
-xwdrv vdd vss bl sl blh bll slh sll rngb vbnb wdrv
+xwdrv vdd vss bl sl blh bll slh sll rngb vbnb slk wdrv
 
 * access devices, W=7 keeps the drop at 40 uA near 12 mV and passes set current as a follower
 xacc0 bl wl0 int0 vss sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041

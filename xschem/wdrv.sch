@@ -14,6 +14,7 @@ C {ipin.sym} -160 260 0 0 {name=p7 lab=slh}
 C {ipin.sym} -160 290 0 0 {name=p8 lab=sll}
 C {ipin.sym} -160 320 0 0 {name=p9 lab=rngb}
 C {ipin.sym} -160 350 0 0 {name=p10 lab=vbnb}
+C {ipin.sym} -160 380 0 0 {name=p11 lab=slk}
 C {sky130_fd_pr/pfet_01v8.sym} 80 80 0 0 {name=MIBLLP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 110 0 0 {name=l_MIBLLP_d sig_type=std_logic lab=bll_b}
 C {lab_pin.sym} 60 80 0 0 {name=l_MIBLLP_g sig_type=std_logic lab=bll}
@@ -157,3 +158,9 @@ C {lab_pin.sym} 620 1010 0 0 {name=l_MRMSA_d sig_type=std_logic lab=sl}
 C {lab_pin.sym} 580 1040 0 0 {name=l_MRMSA_g sig_type=std_logic lab=rngb_b}
 C {lab_pin.sym} 620 1070 0 0 {name=l_MRMSA_s sig_type=std_logic lab=rmpa}
 C {lab_pin.sym} 620 1040 0 0 {name=l_MRMSA_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 860 1040 0 0 {name=MSLK L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1070 0 0 {name=l_MSLK_d sig_type=std_logic lab=sl}
+C {lab_pin.sym} 840 1040 0 0 {name=l_MSLK_g sig_type=std_logic lab=slk}
+C {lab_pin.sym} 880 1010 0 0 {name=l_MSLK_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1040 0 0 {name=l_MSLK_b sig_type=std_logic lab=vdd}
+T {holds sl at vdd while slg rises after a reset, so the Miller capacitor cannot lift sl above vdd} 820 1090 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ vrst rst vss 0
 vpre pre vss 0
 .ends clockgen
 
-.subckt wdrv vdd vss bl sl blh bll slh sll rngb vbnb
+.subckt wdrv vdd vss bl sl blh bll slh sll rngb vbnb slk
 rsl sl vss 1
 .ends wdrv
 

@@ -18,7 +18,7 @@ vuflag uflag vss 0
 vvbnb vbnb vss 0
 .ends readpath
 
-.subckt wdrv vdd vss bl sl blh bll slh sll rngb vbnb
+.subckt wdrv vdd vss bl sl blh bll slh sll rngb vbnb slk
 rsl sl vss 1
 .ends wdrv
 

@@ -14,7 +14,7 @@ bwl0 wl0 vss v = {vdd}*((v(en) > 0.9 && v(a0) < 0.9) ? 1 : 0)
 bwl1 wl1 vss v = {vdd}*((v(en) > 0.9 && v(a0) > 0.9) ? 1 : 0)
 .ends decoder
 
-.subckt wdrv vdd vss bl sl blh bll slh sll rngb vbnb
+.subckt wdrv vdd vss bl sl blh bll slh sll rngb vbnb slk
 rsl sl vss 1
 .ends wdrv
 
