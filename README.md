@@ -39,10 +39,10 @@ Each figure names its run and whether it came from the schematic or an extracted
 | Clamp phase margin | 50 degrees | 56.8 degrees at worst (ff, range B) | loop, CI of 8878a8a |
 | Power-up settling | 2 us | 0.9 to 1.1 us where the run ends (ff and fs, sf in range A); five runs stall near 77 ns of the supply ramp | startup, CI of 8878a8a |
 | Supply current, tt, range A every 50 ns | 150 uA | 84.4 uA | power, CI of 8878a8a |
-| sl and bl within the rails | 100 mV | 243 to 559 mV: sl is kicked above vdd when a reset ends and dips under vss at the start of some writes | read_a and read_b, CI of 8878a8a |
+| sl and bl within the rails | 100 mV | range A 42.3 mV at tt, 33.9 mV at ss, 48.6 mV at sf; range B 59.2 mV at sf; the other corners not run yet | read_a and read_b, signoff sim of 3783bb5 |
 | Model agreement, sequencer rows | | not built | |
 
-The range A read time, the boundaries, the rail excursion and one range B read at sf still miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss); a load of its own for the high half fixed the high boundary at tt but slowed the mirror input, and was taken out. The mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. These are listed in `signoff/pending` with the drawn comparator's slow latch and the power-up runs that stall.
+The range A read time, the boundaries and one range B read at sf still miss, and the rail excursion is not yet run at every corner. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss); a load of its own for the high half fixed the high boundary at tt but slowed the mirror input, and was taken out. The mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. These are listed in `signoff/pending` with the drawn comparator's slow latch and the power-up runs that stall.
 
 The drawn blocks' own configurations:
 
