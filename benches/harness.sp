@@ -14,7 +14,11 @@ xdrange_b range_b_i 0 0 vdrv vdrv range_b sky130_fd_sc_hd__buf_2
 * bandgap through its buffer's output resistance, reference current sink with its own
 vbgs vbg_s 0 {vbg}
 rbg vbg_s vbg 1k
-iiref iref 0 2.52u
+* the sink copies the current of iiref and loses it within some 50 mV of vss, as a transistor sink does. An ideal
+* source held the pin near -31 V while vdd ramped, and ngspice stalled when the reference diode turned on
+iiref isense 0 2.52u
+visense isense 0 0
+biref iref 0 i=-i(visense)*tanh(v(iref)/25m)
 riref iref 0 100meg
 
 xcol vdd 0 ren we wd a0 a1 a2 a3 range_b clk iref vbg dout uflag int0 int1 int2 int3 int4 int5 int6 int7 int8 int9 int10 int11 int12 int13 int14 int15 sl column

@@ -2,11 +2,6 @@ rapwin power-up settling
 .include ../spice/column.sp
 .include harness.sp
 
-* the bench holds resistor cells alone, so it integrates by the trapezoidal rule: with gear, ngspice repeats one
-* time point near 77 ns of the supply ramp without end on the extracted mirror; the trapezoidal rule gets through
-* at ff, at fs and at sf in range A, though not yet at tt, at ss or at sf in range B
-.option method=trap
-
 * supplies ramp together in 100 ns, ren rises at the end of the ramp and row 1 is read every period
 vrange range_b_i 0 {range_b*vdd}
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
