@@ -37,12 +37,12 @@ Each figure names its run and whether it came from the schematic or an extracted
 | Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.48 to 0.57 uA at tt, ss, ff and sf, 3 sigma 0.30 to 0.71 uA; not found at fs | bound_b, 20 samples, CI of 8878a8a |
 | Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.62 to 2.91 uA, 3 sigma up to 3.20 uA (fs) | bound_b, 20 samples, CI of 8878a8a |
 | Clamp phase margin | 50 degrees | 56.8 degrees at worst (ff, range B) | loop, CI of 8878a8a |
-| Power-up settling | 2 us | 0.9 to 1.1 us where the run ends (ff and fs, sf in range A); five runs stall near 77 ns of the supply ramp | startup, CI of 8878a8a |
+| Power-up settling | 2 us | 1.15 to 1.3 us at all five corners in both ranges | startup, `signoff sim` at each corner on 0c0eeba |
 | Supply current, tt, range A every 50 ns | 150 uA | 84.4 uA | power, CI of 8878a8a |
 | sl and bl within the rails | 100 mV | 243 to 559 mV: sl is kicked above vdd when a reset ends and dips under vss at the start of some writes | read_a and read_b, CI of 8878a8a |
 | Model agreement, sequencer rows | | not built | |
 
-The range A read time, the boundaries, the rail excursion and one range B read at sf still miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss); a load of its own for the high half fixed the high boundary at tt but slowed the mirror input, and was taken out. The mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. These are listed in `signoff/pending` with the drawn comparator's slow latch and the power-up runs that stall.
+The range A read time, the boundaries, the rail excursion and one range B read at sf still miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss); a load of its own for the high half fixed the high boundary at tt but slowed the mirror input, and was taken out. The mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma, which the bleed current multiplies at the low boundary. These are listed in `signoff/pending` with the drawn comparator's slow latch.
 
 The drawn blocks' own configurations:
 
@@ -66,7 +66,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. The clean-clone run of revision 8878a8a on 8 cores took 50 minutes (3007 s), against an aim of 30. The 200 boundary samples, the read-time searches at ss (about 13 minutes each) and five power-up runs that stall until their 10-minute limit take most of it; the tests took 2.6 minutes.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. The clean-clone run of revision 8878a8a on 8 cores took 50 minutes (3007 s), against an aim of 30. The 200 boundary samples, the read-time searches at ss (about 13 minutes each) and five power-up runs that stalled until their 10-minute limit took most of it, and the tests took 2.6 minutes. The power-up runs of 0c0eeba end in 2.2 to 6.5 minutes each.
 
 ## Files
 
