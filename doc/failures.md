@@ -54,7 +54,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **The read-time fake counted the word line's kick.** On the two-row slice the fake read path sensed every current into bl, including the charge that the rising word line couples through the access device. Its filter then started 57 mV below zero and read times from idle came out 1 to 1.5 ns late. The fake now clips the sensed current at zero.
 
-**The power-up run stalled near 77 ns of the supply ramp.** With gear integration at tt, and with the trapezoidal rule at tt, ss and sf, ngspice cut its step to some 1e-17 s at one time point and got no further. The bench's reference sink was an ideal current source, so at the start of the ramp it held iref at -31 V, and every PMOS gate on iref stayed about 30 V below its source while vdd rose. Near 76 ns the reference cascode turned on and iref began to rise by some 17 V in 3 ns, which coupled the drains of the iref copies (ref1, str1, pre1) 0.8 V above vdd. Whether ngspice got through this depended on its step sequence rather than on the mirror. At tt in range A with the extracted mirror, runs of the first 77, 80, 100 and 120 ns ended in 9 to 10 s while runs of 78 and 79 ns stalled, and the schematic mirror went through the same jump of iref. The extracted mirror itself matches its schematic device for device, and its dummies have every terminal on vdd. The harness's sink now copies the current of its ideal source and loses it within some 50 mV of vss, as a transistor sink does. iref is then carried up by the ramp on its gate capacitance and pulled down to its operating point afterwards, and the power-up bench is back on gear integration. The boundary slice still integrates by the trapezoidal rule, which runs 30 % faster with boundaries within 0.1 % of gear in four samples. The read-time slice stays on gear, because its read times moved by up to 30 ns under trapezoidal integration with a 5 ns step.
+**The power-up run stalled near 77 ns of the supply ramp.** With gear integration at tt, and with the trapezoidal rule at tt, ss and sf, ngspice cut its step to some 1e-17 s at one time point and got no further. The bench's reference sink was an ideal current source, so at the start of the ramp it held iref at -31 V, and every PMOS gate on iref stayed about 30 V below its source while vdd rose. Near 76 ns the reference cascode turned on and iref began to rise by some 17 V in 3 ns, which coupled the drains of the iref copies (ref1, str1, pre1) 0.8 V above vdd. Whether ngspice got through this depended on its step sequence rather than on the mirror. At tt in range A with the extracted mirror, runs of the first 77, 80, 100 and 120 ns ended in 9 to 11 s while runs of 78 and 79 ns had not ended after 90 and 60 s, and the schematic mirror went through the same jump of iref. The extracted mirror itself matches its schematic device for device, and its dummies have every terminal on vdd. The harness's sink now copies the current of its ideal source and loses it within some 50 mV of vss, as a transistor sink does. iref is then carried up by the ramp on its gate capacitance and pulled down to its operating point afterwards, and the power-up bench is back on gear integration. The boundary slice still integrates by the trapezoidal rule, which runs 30 % faster with boundaries within 0.1 % of gear in four samples. The read-time slice stays on gear, because its read times moved by up to 30 ns under trapezoidal integration with a 5 ns step.
 
 **The bench cell's reset stopped the pattern write at ff.** read_a at ff ended with too small a time step during a reset, at 714 ns in one run and 315 ns in another. A 10 fF capacitor on the cell's oxide node, in place of 5 fF, moved the stop to a later reset; gmin, maxord 2, 50 Newton iterations a step and 20 fF did not help. A 0.5 ns step took the whole range A pattern through at ff, so both pattern benches step at 0.5 ns.
 
