@@ -7,6 +7,7 @@ vrange range_b_i 0 {range_b*vdd}
 
 .param range_b=0
 .param tr=50n twe=100n tw={twe+100n} tw0=100n
+* ren rises 125 ns after we falls on the last write (row 15, a reset), the write-to-read time stated for this range
 .param tread={tw0+16*tw+30n}
 .csparam tstop={tread+17*tr}
 

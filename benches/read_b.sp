@@ -7,6 +7,7 @@ vrange range_b_i 0 {range_b*vdd}
 
 .param range_b=1
 .param tr=100n twe=300n tw={twe+200n} tw0=100n
+* ren rises 225 ns after we falls on the last write (row 15, a reset), the write-to-read time stated for this range
 .param tread={tw0+16*tw+30n}
 .csparam tstop={tread+17*tr}
 
