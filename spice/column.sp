@@ -55,10 +55,11 @@ xwd15 wd14 vss vss vdd vdd wd15 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwd16 wd15 vss vss vdd vdd wed sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * set, reset and the ramp after a reset
-* slh waits for wd2, because wdl settles after wr rises, and a glitch on slh would drop the sl driver's gate and
-* pull the floating sl under vss. sll lets go of sl one cell after slh rises, so that first drop happens while sl
-* is still held.
-xblh wr wdl vss vss vdd vdd blh sky130_fd_sc_hd__and2_1
+* blh and slh wait for wd2, because wdl settles after wr rises, and a glitch on either would drop its driver's
+* gate and pull the floating line under vss. bll and sll let go one cell after blh and slh rise, so that first
+* drop happens while the line is still held.
+xblh wr wdl wd2 vss vss vdd vdd blh sky130_fd_sc_hd__and3_1
+xbld wr wdl wd3 vss vss vdd vdd bld sky130_fd_sc_hd__and3_1
 xslh wdl wr wd2 vss vss vdd vdd slh sky130_fd_sc_hd__and3b_1
 xsld wdl wr wd3 vss vss vdd vdd sld sky130_fd_sc_hd__and3b_1
 xramp wdl ren we vss vss vdd vdd ramp sky130_fd_sc_hd__nor3_1
@@ -69,7 +70,7 @@ xslk ramp wed vss vss vdd vdd slk sky130_fd_sc_hd__nand2_1
 
 * follower off and bl low until the write end is over, even if ren rises first
 xfo wr wed vss vss vdd vdd fo sky130_fd_sc_hd__or2_1
-xbll blh fo vss vss vdd vdd bll sky130_fd_sc_hd__and2b_1
+xbll bld fo vss vss vdd vdd bll sky130_fd_sc_hd__and2b_1
 .ends writectl
 
 * row decoder

@@ -36,7 +36,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **sl is kicked above vdd at the end of a reset.** The gate pull-up of the slewed sl driver turns its PMOS off in well under a nanosecond, and the Miller capacitor couples that gate step onto sl: the pattern read reached 2.18 V at tt and 2.10 V at ss, where vdd is 1.62 V. Weak gate pull-ups (W=0.42, L=1) on both drivers brought the kick down to 19 mV at ff, but then bl stayed high for some 20 ns after a SET, and an HRS row read 5 ns after a SET of another row was set itself at every corner (misuse_read_after_set 98 to 99 %). The pull-ups are back at W=1, L=0.15. Instead, a keeper PMOS (W=8) on sl is now turned on when a reset ends with ren low, and holds sl at vdd until the write end is over (16 delay cells), so the charge that the rising gate couples through the Miller capacitor goes to vdd. Only the keeper's own gate charge reaches sl when it lets go, and sl then falls on the ramp sink as before. In scratch runs of the first four range B writes at sf, a weak pull-up on the sl driver alone still lifted sl 281 mV above vdd, because the gate current it couples onto sl (about 7 uA) exceeds the 4 uA ramp sink, and a W=4 keeper behind a W=1, L=0.5 pull-up let go before the gate was up (135 mV).
 
-**sl dipped under vss at the start of every write.** It had two causes. At the start of a SET after a reset, wdl settles about 0.3 ns after wr rises, so slh pulsed high for that time. Each time slh rose, the sl driver's gate fell about 0.7 V at once, because the switch shares its charge with the channel of the long sink device below it, and sl, released by sll at the same moment, followed through the Miller capacitor to -0.22 V at tt. slh now waits for the second delay cell of the write, and sll lets go one cell after slh rises, so the gate's first drop happens while sl is still held.
+**sl and bl dipped under vss at the start of writes.** It had two causes. At the start of a SET after a reset, wdl settles about 0.3 ns after wr rises, so slh pulsed high for that time. Each time slh rose, the sl driver's gate fell about 0.7 V at once, because the switch shares its charge with the channel of the long sink device below it, and sl, released by sll at the same moment, followed through the Miller capacitor to -0.22 V at tt. slh now waits for the second delay cell of the write, and sll lets go one cell after slh rises, so the gate's first drop happens while sl is still held. blh did the same to bl at the start of a reset after a SET (-101 mV in read_b at ff), and it is gated the same way, with bll letting go one cell after blh rises.
 
 **An HRS row after an LRS row read 1 at sf.** In range B at sf, and in range A at sf in one run, the register kept the 1 of the LRS row although the comparator's high output had fallen 2.7 ns before the register clock, in a run that saved those nodes. The outcome changes with the integration step (1 or 0.5 ns), the bench cell's capacitor and the write drivers' gate pull-ups, so the cause is not found yet, and the range B row is listed.
 
