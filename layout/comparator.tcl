@@ -30,6 +30,7 @@ set out_p_w 2
 
 # placement and wiring pitches
 set device_gap 2.5
+set latch_gap 0.6
 set row_gap 2.0
 set track_pitch 0.8
 set trunk_pitch 1.0
@@ -107,14 +108,39 @@ proc resistors {first second} {
     return [expr {$right - $left}]
 }
 
+# the kit draws a pfet's nwell 0.265 um outside its guard ring
+proc note_well {def x y} {
+    global wells half
+    if {[string match *pfet* $def]} {
+        lassign [ring $def] left bottom right upper
+        lappend wells($half) [list [expr {$x + $left - 0.265}] [expr {$x + $right + 0.265}] [expr {$y + $bottom - 0.265}] [expr {$y + $upper + 0.265}]]
+    }
+}
+
 proc place_row {heights} {
-    global queue ceiling row half
+    global queue ceiling row half wells
     set ceiling [expr {$row + [tcl::mathfunc::max {*}$heights]}]
+    array unset wells
     foreach item $queue {
         set half [lindex $item 1]
         [lindex $item 0] {*}[lrange $item 2 end]
     }
     set queue {}
+
+    # nwells of neighbouring pfets closer than the well spacing are joined
+    foreach side [array names wells] {
+        set last {}
+        foreach well [lsort -real -index 0 $wells($side)] {
+            if {$last ne {}} {
+                lassign $last left1 right1 bottom1 top1
+                lassign $well left2 right2 bottom2 top2
+                if {$left2 - $right1 < 1.27 && min($top1, $top2) > max($bottom1, $bottom2)} {
+                    paint_box nwell $right1 [expr {max($bottom1, $bottom2)}] $left2 [expr {min($top1, $top2)}]
+                }
+            }
+            set last $well
+        }
+    }
 }
 
 proc draw_mosfet {def l strips gates body mirror} {
@@ -131,6 +157,7 @@ proc draw_mosfet {def l strips gates body mirror} {
     }
     set y [expr {$ceiling - $upper}]
     place $def $x $y
+    note_well $def $x $y
 
     # finger pitch and contact offsets as the kit draws them
     set pitch [expr {$l + 0.29}]
@@ -439,65 +466,362 @@ place_row $heights
 channel
 
 # clock inverters, kick cancellation and the StrongARM latches
-# Each latch is mirrored about its input devices, with the set and reset inverters at its
-# ends, so that both sides of the latch see the same wiring. The latch inputs have no dummies,
-# because Magic gives a shared end diffusion to one device only, which left 0.3 um2 more
-# junction on one arm and 2 mV of offset.
-proc latch_side {side} {
-    global latch_p_w latch_n_w reset_w set_n_w set_p_w switch_l s
-    set devices [list \
-        [list sky130_fd_pr__pfet_01v8 $latch_p_w [list arm_p_$s lat_p_$s] lat_n_$s vdd] \
-        [list sky130_fd_pr__nfet_01v8 $latch_n_w [list lat_p_$s vss] lat_n_$s vss] \
-        [list sky130_fd_pr__nfet_01v8 $reset_w [list lat_p_$s vss] clkb_$s vss] \
-        [list sky130_fd_pr__nfet_01v8 $reset_w [list arm_p_$s vss] clkb_$s vss] \
-        [list sky130_fd_pr__nfet_01v8 $set_n_w [list set_b_$s vss] lat_p_$s vss] \
-        [list sky130_fd_pr__pfet_01v8 $set_p_w [list set_b_$s vdd] lat_p_$s vdd]]
-    set heights {}
-    if {$side eq "p"} {
-        foreach device [lreverse $devices] {
-            lassign $device model w strips gate body
-            lappend heights [mosfet $model $w $switch_l $strips $gate $body]
-        }
+# Each latch core is drawn as one block, pfets above and nfets below, mirrored about its
+# cross-coupled pairs, so that lat_p and lat_n are mirror images on one track between the two
+# rows. Every femtofarad of wiring on a latch node delays a 2 mV decision at ss by about
+# 0.2 ns, so those wires are kept to a few microns.
+
+# a gate leaves at one contact through a stub to a via at x, and the other contact gets a patch
+proc core_gate {def x y contact via} {
+    lassign [ring $def] left bottom right upper
+    set top [expr {$y + $upper - 0.51}]
+    set low [expr {$y + $bottom + 0.51}]
+    if {$contact eq "top"} {
+        set used $top
+        set spare $low
     } else {
-        foreach device $devices {
-            lassign $device model w strips gate body
-            lappend heights [mosfet $model $w $switch_l [lreverse [lmap net $strips {flip $net}]] [flip $gate] $body 1]
+        set used $low
+        set spare $top
+    }
+    paint_box m1 [expr {min($x, $via - 0.13)}] [expr {$used - 0.115}] [expr {max($x, $via + 0.13)}] [expr {$used + 0.115}]
+    via1 $via $used
+    paint_box m1 [expr {$x - 0.25}] [expr {$spare - 0.115}] [expr {$x + 0.25}] [expr {$spare + 0.115}]
+    return $used
+}
+
+proc core_place {def x y} {
+    place $def $x $y
+    note_well $def $x $y
+}
+
+proc wire {x y1 y2} {
+    paint_box m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+
+proc track {y x1 x2} {
+    paint_box m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+# a strip or gate at x wired down or up to a track at y
+proc drop {x from to} {
+    wire $x $from $to
+    via2 $x $to
+}
+
+# ring tap at a bottom corner, wired down
+proc tap_down {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    box values [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    kit_draw mcon_draw
+    paint_box m1 [expr {$x - 0.13}] [expr {$y - 0.5}] [expr {$x + 0.13}] $y
+    via1 $x [expr {$y - 0.5}]
+    return [expr {$y - 0.5}]
+}
+
+proc latch_core {} {
+    global queue half s latch_p_w latch_n_w reset_w set_n_w set_p_w switch_l latch_in_w latch_in_l core
+    set core(cross_p) [generate sky130_fd_pr__pfet_01v8 w $latch_p_w l $switch_l nf 1 guard 1]
+    set core(cross_n) [generate sky130_fd_pr__nfet_01v8 w $latch_n_w l $switch_l nf 1 guard 1]
+    set core(reset) [generate sky130_fd_pr__nfet_01v8 w $reset_w l $switch_l nf 1 guard 1]
+    set core(set_n) [generate sky130_fd_pr__nfet_01v8 w $set_n_w l $switch_l nf 1 guard 1]
+    set core(set_p) [generate sky130_fd_pr__pfet_01v8 w $set_p_w l $switch_l nf 1 guard 1]
+    set core(input) [generate sky130_fd_pr__pfet_01v8 w $latch_in_w l $latch_in_l nf 1 guard 1]
+
+    # the offsets in draw_latch_core hold for single fingers of l = 0.15 in 1.58 um rings,
+    # nfets no wider than 1 um and pfets of exactly 2 um
+    foreach name {cross_p cross_n reset set_n set_p} {
+        lassign [ring $core($name)] left bottom right upper
+        set height [expr {[string match *pfet* $core($name)] ? 1.83 : 1.285}]
+        if {abs($right - $left - 1.58) > 0.001 || $upper > $height + 0.001 || ([string match *pfet* $core($name)] && $upper < $height - 0.001)} {
+            error "latch core: $core($name) does not fit the block's plan"
         }
     }
-    return $heights
+    lappend queue [list draw_latch_core $half $s]
+    return $core(height)
+}
+
+# vertical plan of the block from its bottom, in um
+set core(clkb) 0.5
+set core(vss) 1.3
+set core(lower) 3.6
+set core(lat) 5.5
+set core(arm) 6.3
+set core(upper) 8.73
+set core(height) 10.56
+set core(half) 11.5
+
+proc draw_latch_core {s} {
+    global core half ceiling top latch_in_l
+    set x0 [advance -$core(half) $core(half)]
+    set y0 [expr {$ceiling - $core(height)}]
+    set lower [expr {$y0 + $core(lower)}]
+    set upper [expr {$y0 + $core(upper)}]
+    set lat [expr {$y0 + $core(lat)}]
+    set arm [expr {$y0 + $core(arm)}]
+    set vss_track [expr {$y0 + $core(vss)}]
+    set clkb_track [expr {$y0 + $core(clkb)}]
+    set towards_middle [expr {$half eq "high" ? -1 : 1}]
+
+    foreach side {p n} {
+        set sign [expr {$side eq "p" ? $towards_middle : -$towards_middle}]
+        set out [expr {$side eq "p" ? "set_b_$s" : "reset_b_$s"}]
+        set input [expr {$side eq "p" ? "pre_n_$s" : "pre_p_$s"}]
+        # The gate stubs of the two pairs cross the axis, so one pair takes the bottom contacts and the
+        # other the top ones. Both gate verticals then run over the full height, which keeps them equal.
+        set contact [expr {$side eq "p" ? "bottom" : "top"}]
+        set x [list apply {{x0 sign offset} {expr {$x0 + $sign * $offset}}} $x0 $sign]
+
+        # cross-coupled pair, drains on one vertical, gates on another beside the axis
+        set xc [{*}$x 1.39]
+        core_place $core(cross_p) $xc $upper
+        core_place $core(cross_n) $xc $lower
+        set gate_x [{*}$x -0.4]
+        core_gate $core(cross_p) $xc $upper $contact $gate_x
+        core_gate $core(cross_n) $xc $lower $contact $gate_x
+        lassign [ring $core(cross_n)] left bottom right nup
+        lassign [ring $core(cross_p)] left pbottom right pup
+        wire $gate_x [expr {$lower + $bottom + 0.33}] [expr {$upper + $pup - 0.33}]
+        via2 $gate_x $lat
+        set drain [{*}$x 1.17]
+        via1 $drain $upper
+        via1 $drain $lower
+        wire $drain $lower $upper
+        via2 $drain $lat
+        set source [{*}$x 1.61]
+        via1 $source $upper
+        drop $source $upper $arm
+        via1 $source $lower
+        drop $source $lower $vss_track
+        tap_via [{*}$x 2.18] [expr {$upper + $pup}]
+        pin vdd [{*}$x 2.18] [expr {$upper + $pup + 0.5}]
+        drop [{*}$x 2.18] [tap_down [{*}$x 2.18] [expr {$lower + $bottom}]] $vss_track
+
+        # latch node reset
+        set xr [{*}$x 3.57]
+        core_place $core(reset) $xr $lower
+        lassign [ring $core(reset)] left rbottom right rup
+        set clock_x [{*}$x 4.96]
+        set clock_y [core_gate $core(reset) $xr $lower bottom $clock_x]
+        drop $clock_x $clock_y $clkb_track
+        via1 [{*}$x 3.35] $lower
+        drop [{*}$x 3.35] $lower $lat
+        via1 [{*}$x 3.79] $lower
+        drop [{*}$x 3.79] $lower $vss_track
+        drop [{*}$x 4.36] [tap_down [{*}$x 4.36] [expr {$lower + $rbottom}]] $vss_track
+
+        # latch input
+        lassign [ring $core(input)] left ibottom iright iup
+        set xi [{*}$x [expr {2.78 + $iright}]]
+        core_place $core(input) $xi $upper
+        set gate [expr {$upper + $iup - 0.51}]
+        paint_box m1 [expr {$xi - 0.13}] $gate [expr {$xi + 0.13}] [expr {$gate + 0.35}]
+        via1 $xi [expr {$gate + 0.35}]
+        pin $input $xi [expr {$gate + 0.35}]
+        set pitch [expr {0.5 * ($latch_in_l + 0.29)}]
+        via1 [expr {$xi - $sign * $pitch}] $upper
+        drop [expr {$xi - $sign * $pitch}] $upper $arm
+        via1 [expr {$xi + $sign * $pitch}] $upper
+        pin latch_tail_$s [expr {$xi + $sign * $pitch}] $upper
+        tap_via [expr {$xi + $sign * $iright}] [expr {$upper + $iup}]
+        pin vdd [expr {$xi + $sign * $iright}] [expr {$upper + $iup + 0.5}]
+
+        # set or reset inverter, stacked, its gate on the latch track and its output straight up
+        set xs [{*}$x 6.35]
+        core_place $core(set_p) $xs $upper
+        core_place $core(set_n) $xs $lower
+        lassign [ring $core(set_n)] left sbottom right sup
+        set gate_s [{*}$x 4.96]
+        set gate_top [core_gate $core(set_p) $xs $upper bottom $gate_s]
+        set gate_bottom [core_gate $core(set_n) $xs $lower top $gate_s]
+        wire $gate_s $gate_bottom $gate_top
+        via2 $gate_s $lat
+        set output [{*}$x 6.13]
+        via1 $output $upper
+        via1 $output $lower
+        wire $output $lower $upper
+        pin $out $output $upper
+        via1 [{*}$x 6.57] $upper
+        pin vdd [{*}$x 6.57] $upper
+        via1 [{*}$x 6.57] $lower
+        drop [{*}$x 6.57] $lower $vss_track
+        tap_via [{*}$x 7.14] [expr {$upper + $pup}]
+        pin vdd [{*}$x 7.14] [expr {$upper + $pup + 0.5}]
+        drop [{*}$x 7.14] [tap_down [{*}$x 7.14] [expr {$lower + $sbottom}]] $vss_track
+
+        # arm reset
+        set xa [{*}$x 8.53]
+        core_place $core(reset) $xa $lower
+        set clock_a [{*}$x 9.92]
+        drop $clock_a [core_gate $core(reset) $xa $lower bottom $clock_a] $clkb_track
+        via1 [{*}$x 8.31] $lower
+        drop [{*}$x 8.31] $lower $arm
+        via1 [{*}$x 8.75] $lower
+        drop [{*}$x 8.75] $lower $vss_track
+        drop [{*}$x 9.32] [tap_down [{*}$x 9.32] [expr {$lower + $rbottom}]] $vss_track
+
+        # tracks, and the risers beyond the block's end, clkb only on the side of the clock inverter
+        track $lat [{*}$x 0.4] [{*}$x 4.96]
+        track $arm [{*}$x 1.61] [{*}$x 8.31]
+        via2 [{*}$x 10.6] $vss_track
+        pin vss [{*}$x 10.6] $vss_track
+        if {$side eq "n"} {
+            via2 [{*}$x 11.2] $clkb_track
+            pin clkb_$s [{*}$x 11.2] $clkb_track
+        }
+    }
+    track $vss_track [expr {$x0 - 10.6}] [expr {$x0 + 10.6}]
+    track $clkb_track [expr {$x0 - 11.2}] [expr {$x0 + 11.2}]
+    set top [expr {max($top, $upper + 1.83 + 0.5)}]
 }
 
 start_row
 set heights {}
 foreach half {low high} s {l h} {
-    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $clock_n_w $switch_l [list clkb_$s vss] clk vss]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $clock_p_w $switch_l [list clkb_$s vdd] clk vdd]
+    lappend heights [latch_core]
+    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $latch_tail_w $switch_l [list vdd latch_tail_$s] clkb_$s vdd 1]
     lappend heights [mosfet sky130_fd_pr__nfet_01v8 $kick_w $kick_l [list clkb_$s clkb_$s] pre_p_$s vss]
     lappend heights [mosfet sky130_fd_pr__nfet_01v8 $kick_w $kick_l [list clkb_$s clkb_$s] pre_n_$s vss 1]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $latch_tail_w $switch_l [list latch_tail_$s vdd] clkb_$s vdd]
-    lappend heights {*}[latch_side p]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $latch_in_w $latch_in_l [list arm_n_$s latch_tail_$s arm_p_$s] [list pre_p_$s pre_n_$s] vdd]
-    lappend heights {*}[latch_side n]
+    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $clock_p_w $switch_l [list vdd clkb_$s] clk vdd]
+    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $clock_n_w $switch_l [list vss clkb_$s] clk vss]
 }
+set wide_gap $device_gap
+set device_gap $latch_gap
 place_row $heights
+set device_gap $wide_gap
 channel
 
 # SR latches and output inverters
+# Each SR latch is a block like the latch core, its cross-coupled pair beside the axis, so that
+# q and qb stay on one short track. The stacked nfets and the output inverter sit under the
+# pfets that share their gate or drain.
+proc sr_latch {} {
+    global queue half s sr_w out_n_w out_p_w switch_l sr
+    set sr(pfet) [generate sky130_fd_pr__pfet_01v8 w $sr_w l $switch_l nf 1 guard 1]
+    set sr(nfet) [generate sky130_fd_pr__nfet_01v8 w $sr_w l $switch_l nf 1 guard 1]
+    set sr(out_n) [generate sky130_fd_pr__nfet_01v8 w $out_n_w l $switch_l nf 1 guard 1]
+    set sr(out_p) [generate sky130_fd_pr__pfet_01v8 w $out_p_w l $switch_l nf 1 guard 1]
+    foreach name {pfet nfet out_n out_p} {
+        lassign [ring $sr($name)] left bottom right upper
+        set height [expr {$name eq "out_p" ? 1.83 : ($name eq "pfet" ? 1.33 : 1.285)}]
+        if {abs($right - $left - 1.58) > 0.001 || abs($upper - $height) > 0.001} {
+            error "SR latch: $sr($name) does not fit the block's plan"
+        }
+    }
+    lappend queue [list draw_sr_latch $half $s]
+    return $sr(height)
+}
+
+# vertical plan of the block from its bottom, in um
+set sr(vss) 0.5
+set sr(lower) 2.8
+set sr(stack) 4.7
+set sr(node) 5.5
+set sr(upper) 7.93
+set sr(height) 9.76
+set sr(half) 8.6
+
+proc draw_sr_latch {s} {
+    global sr half ceiling top
+    set x0 [advance -$sr(half) $sr(half)]
+    set y0 [expr {$ceiling - $sr(height)}]
+    set lower [expr {$y0 + $sr(lower)}]
+    set upper [expr {$y0 + $sr(upper)}]
+    set stack [expr {$y0 + $sr(stack)}]
+    set node [expr {$y0 + $sr(node)}]
+    set vss_track [expr {$y0 + $sr(vss)}]
+    set towards_middle [expr {$half eq "high" ? -1 : 1}]
+    set out [expr {$s eq "l" ? "lo" : "hi"}]
+    lassign [ring $sr(pfet)] left pbottom right pup
+    lassign [ring $sr(nfet)] left nbottom right nup
+    lassign [ring $sr(out_p)] left obottom right oup
+
+    foreach side {q qb} {
+        set sign [expr {$side eq "q" ? $towards_middle : -$towards_middle}]
+        set own ${side}_$s
+        set input [expr {$side eq "q" ? "set_b_$s" : "reset_b_$s"}]
+        set output [expr {$side eq "q" ? "${out}b" : $out}]
+        set contact [expr {$side eq "q" ? "bottom" : "top"}]
+        set x [list apply {{x0 sign offset} {expr {$x0 + $sign * $offset}}} $x0 $sign]
+
+        # cross-coupled pfet and the lower nfet of the stack, gates beside the axis
+        set xc [{*}$x 1.39]
+        core_place $sr(pfet) $xc $upper
+        core_place $sr(nfet) $xc $lower
+        set gate_x [{*}$x -0.4]
+        core_gate $sr(pfet) $xc $upper $contact $gate_x
+        core_gate $sr(nfet) $xc $lower $contact $gate_x
+        wire $gate_x [expr {$lower + $nbottom + 0.33}] [expr {$upper + $pup - 0.33}]
+        via2 $gate_x $node
+        via1 [{*}$x 1.17] $upper
+        drop [{*}$x 1.17] $upper $node
+        via1 [{*}$x 1.61] $upper
+        pin vdd [{*}$x 1.61] $upper
+        via1 [{*}$x 1.17] $lower
+        drop [{*}$x 1.17] $lower $vss_track
+        via1 [{*}$x 1.61] $lower
+        drop [{*}$x 1.61] $lower $stack
+        tap_via [{*}$x 2.18] [expr {$upper + $pup}]
+        pin vdd [{*}$x 2.18] [expr {$upper + $pup + 0.5}]
+        drop [{*}$x 2.18] [tap_down [{*}$x 2.18] [expr {$lower + $nbottom}]] $vss_track
+
+        # input pfet over the upper nfet of the stack, one gate vertical up to the channel
+        set xi [{*}$x 4.17]
+        core_place $sr(pfet) $xi $upper
+        core_place $sr(nfet) $xi $lower
+        set input_x [{*}$x 2.78]
+        set gate_top [core_gate $sr(pfet) $xi $upper top $input_x]
+        set gate_bottom [core_gate $sr(nfet) $xi $lower top $input_x]
+        wire $input_x $gate_bottom $gate_top
+        pin $input $input_x $gate_top
+        via1 [{*}$x 3.95] $upper
+        via1 [{*}$x 3.95] $lower
+        wire [{*}$x 3.95] $lower $upper
+        via2 [{*}$x 3.95] $node
+        via1 [{*}$x 4.39] $upper
+        pin vdd [{*}$x 4.39] $upper
+        via1 [{*}$x 4.39] $lower
+        drop [{*}$x 4.39] $lower $stack
+        tap_via [{*}$x 4.96] [expr {$upper + $pup}]
+        pin vdd [{*}$x 4.96] [expr {$upper + $pup + 0.5}]
+        drop [{*}$x 4.96] [tap_down [{*}$x 4.96] [expr {$lower + $nbottom}]] $vss_track
+
+        # output inverter, stacked
+        set xo [{*}$x 6.75]
+        core_place $sr(out_p) $xo $upper
+        core_place $sr(out_n) $xo $lower
+        set out_x [{*}$x 5.36]
+        set gate_top [core_gate $sr(out_p) $xo $upper bottom $out_x]
+        set gate_bottom [core_gate $sr(out_n) $xo $lower top $out_x]
+        wire $out_x $gate_bottom $gate_top
+        via2 $out_x $node
+        via1 [{*}$x 6.53] $upper
+        via1 [{*}$x 6.53] $lower
+        wire [{*}$x 6.53] $lower $upper
+        if {$side eq "qb"} {
+            pin $output [{*}$x 6.53] $upper
+        }
+        via1 [{*}$x 6.97] $upper
+        pin vdd [{*}$x 6.97] $upper
+        via1 [{*}$x 6.97] $lower
+        drop [{*}$x 6.97] $lower $vss_track
+        tap_via [{*}$x 7.54] [expr {$upper + $oup}]
+        pin vdd [{*}$x 7.54] [expr {$upper + $oup + 0.5}]
+        drop [{*}$x 7.54] [tap_down [{*}$x 7.54] [expr {$lower + $nbottom}]] $vss_track
+
+        track $node [{*}$x 0.4] [{*}$x 5.36]
+        track $stack [{*}$x 1.61] [{*}$x 4.39]
+        via2 [{*}$x 8.2] $vss_track
+        pin vss [{*}$x 8.2] $vss_track
+    }
+    track $vss_track [expr {$x0 - 8.2}] [expr {$x0 + 8.2}]
+    set top [expr {max($top, $upper + $oup + 0.5)}]
+}
+
 start_row
 set heights {}
-foreach half {low high} s {l h} out {lo hi} {
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $sr_w $switch_l [list q_$s vdd] set_b_$s vdd]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $sr_w $switch_l [list q_$s vdd] qb_$s vdd]
-    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $sr_w $switch_l [list q_$s q_stack_$s] set_b_$s vss]
-    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $sr_w $switch_l [list q_stack_$s vss] qb_$s vss]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $sr_w $switch_l [list qb_$s vdd] reset_b_$s vdd]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $sr_w $switch_l [list qb_$s vdd] q_$s vdd]
-    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $sr_w $switch_l [list qb_$s qb_stack_$s] reset_b_$s vss]
-    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $sr_w $switch_l [list qb_stack_$s vss] q_$s vss]
-    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $out_n_w $switch_l [list $out vss] qb_$s vss]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $out_p_w $switch_l [list $out vdd] qb_$s vdd]
-    lappend heights [mosfet sky130_fd_pr__nfet_01v8 $out_n_w $switch_l [list ${out}b vss] q_$s vss]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $out_p_w $switch_l [list ${out}b vdd] q_$s vdd]
+foreach half {low high} s {l h} {
+    lappend heights [sr_latch]
 }
 place_row $heights
 channel

@@ -28,7 +28,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **Larger latch inputs broke the register timing at ss.** Latch inputs of 4 um2 met the low-tap offset at tt, but the latch then took 5 ns at 2 mV of overdrive at ss, after the register clock, and bound_a at ss read a 1.6 uA cell as undefined. The inputs are back to 1 um2 and the offset row is listed.
 
-**The drawn comparator's latch is slow.** In the column with the extracted comparator, uflag was registered while lo was still falling, so every boundary search failed to bracket. The comparator bench gave 3.2 ns at tt and 11.4 ns at ss for a 2 mV decision, against 1.0 and 4.5 ns on the schematic. The column benches take the comparator's schematic until the latch's wiring is made lighter.
+**The drawn comparator's latch is slow.** In the column with the extracted comparator, uflag was registered while lo was still falling, so every boundary search failed to bracket. The comparator bench gave 3.2 ns at tt and 11.4 ns at ss for a 2 mV decision, against 1.0 and 4.5 ns on the schematic. The latch devices stood in one row 5 um apart, and each latch node ran along some 40 um of channel track between vss shields, which put 17 fF of wiring on nodes whose devices carry a few femtofarads. Each StrongARM core is now one block of pfets over nfets, with its cross-coupled pairs beside the axis and lat_p and lat_n as mirror images on one short track, and the SR latch with its output inverters is a block of the same kind. The latch nodes now carry 6.7 fF of wiring and q and qb 6.9 fF. delay_ns of the comparator bench went from 11.4 to 5.9 ns at ss, and the extracted comparator now meets its offset row (-7.76 to +7.42 mV, 3 sigma of 20 samples at tt, `signoff run signoff/comparator.toml`). In the column it is still too slow at ss and fs. With the extracted comparator, `signoff sim` gave readtime_a at ss 88 ns (43 ns with the schematic), read_b 2 wrong rows at ss and 5 at fs (0 with the schematic in runs of the same revision), read_a 0 at ss, and the comparator bench at ss one wrong decision at 0.7 mV, on the first edge after a 1.1 V input. The column benches take the comparator's schematic.
 
 **A load of its own for the high half slowed the mirror.** With one load preset to the low tap, a read near the high boundary climbs from V_lo to V_hi with R_L C near 20 ns at ss, so the range A high boundary came out 12 to 25 % high in the 20-sample runs. A second pair of mirror legs fed a second load for the high half, emptied with the first and preset to a copy of the upper tap. In scratch runs with the drawn clamp and mirror (tt, no mismatch) the high boundary came to 12.9 uA against 13.7 uA before. The second B leg added 40 um2 of gate to the mirror input, and readtime_b at ss rose from 90 to 120 ns. With range B kept on one load through a select switch, readtime_a at ss still rose from 43 to 55 ns, readtime_b came to 102 ns, and read_b at fs read five HRS rows after LRS rows as undefined, because bl was still 18 % high when those reads ended. The change was taken out, and the high decision waits for the load as before.
 
