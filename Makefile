@@ -50,7 +50,7 @@ read: build
 	@grep '^\* row' build/signoff/rapwin.sim.read_b/spec/read_b/tt/post.log
 
 test: build
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n 8 tests
 
 signoff: build
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status

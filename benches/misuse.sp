@@ -85,10 +85,11 @@ end
 let after_change_errors = wrong
 print after_change_errors
 
-* no false 1 on the HRS row with the reference current missing, then with the bandgap missing
+* no false 1 on the HRS row with the reference current missing, then with the bandgap missing; both runs end after
+* the last HRS read
 let ones = 0
 alter @iiref[dc] = 0
-tran 1n 1400n
+tran 1n 980n
 let k = 0
 while k lt 6
   let ts = hrs_edges[k] + 20n
@@ -104,7 +105,7 @@ print false_ones_no_iref unflagged_no_iref
 alter @iiref[dc] = 2.52u
 alter @vbgs[dc] = 0
 let ones = 0
-tran 1n 1400n
+tran 1n 980n
 let k = 0
 while k lt 6
   let ts = hrs_edges[k] + 20n

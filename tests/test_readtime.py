@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -44,17 +45,40 @@ def readtime(tmp_path, rrise, rfall):
     return spicerun.figures(log), log
 
 
+def within(log):
+    """Cases the search left at the worst time found so far, with that time in ns."""
+    return {f"rt_{case}_{mode}_ns": float(bound) for case, mode, bound in
+            re.findall(r"\* (\w+) after (\d) rows: right within ([\d.]+) ns", log)}
+
+
 @pytest.mark.parametrize("rfall", [20e3, 2e3])
 def test_read_times_and_the_worst(tmp_path, rfall):
     found, log = readtime(tmp_path, 20e3, rfall)
     times = expected(20e-9, rfall * 1e-12)
+    bounded = within(log)
+    assert bounded, log[-1500:]
     for name, time in times.items():
         low, high = max(time, 4e-9) * 1e9 - 0.3, max(time, 4e-9) * 1e9 + STEP * 1e9 + 0.8
-        assert low <= found[name] <= high, (name, found[name], time, log[-1500:])
+        if name in bounded:
+            assert name not in found
+            assert low <= bounded[name] + 0.8, (name, bounded[name], time, log[-1500:])
+        else:
+            assert low <= found[name] <= high, (name, found[name], time, log[-1500:])
     worst = max(times, key=times.get)
     assert found["read_time_ns"] == pytest.approx(found[worst], abs=1e-6)
-    written = max((f"rt_{name}_{mode}_ns" for name in CASES[:3] for mode in (0, 1)), key=times.get)
-    assert found["read_time_written_ns"] == pytest.approx(found[written], abs=1e-6)
+    assert found["read_time_ns"] == pytest.approx(max(found[name] for name in times if name in found), abs=1e-6)
+    written = [f"rt_{name}_{mode}_ns" for name in CASES[:3] for mode in (0, 1)]
+    assert found["read_time_written_ns"] == pytest.approx(max(found[name] for name in written if name in found), abs=1e-6)
+    assert found["read_time_written_ns"] * 1e-9 >= max(times[name] for name in written) - 0.3e-9
+
+
+def test_a_read_wrong_at_two_periods_is_reported(tmp_path):
+    # a 1 us rise keeps every LRS read below the high threshold for two periods, while HRS reads are right at once
+    found, log = readtime(tmp_path, 1e6, 20e3)
+    assert found["rt_lrs_1_ns"] == 1000 and found["rt_lrs_limit_1_ns"] == 1000, log[-1500:]
+    assert "lrs after 1 rows: wrong even at two periods" in log
+    assert found["read_time_ns"] == 1000 and found["read_time_written_ns"] == 1000
+    assert "hrs after 0 rows: right within 1000 ns" in log
 
 
 def test_the_worst_is_not_always_last(tmp_path):
