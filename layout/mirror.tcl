@@ -1,6 +1,6 @@
 # device sizes in um, widths per unit
 set unit_w 8
-set unit_l 1
+set unit_l 0.5
 set unit_fingers 2
 set cascode_w 8
 set cascode_l 0.5
@@ -12,6 +12,7 @@ set sink_w 2
 set sink_l 8
 set half_sink_l 16
 set sink_units 10
+set input_bleed_units 8
 set switch_w 1
 set switch_l 0.15
 set inverter_p_w 1
@@ -227,6 +228,14 @@ mosfet sky130_fd_pr__nfet_01v8 $sink_w $sink_l [sink_strips xb [expr {$sink_unit
 mosfet sky130_fd_pr__nfet_01v8 $switch_w $switch_l {fd gatea} rngbn vss
 mosfet sky130_fd_pr__nfet_01v8 $switch_w $switch_l {fd gateb} rngb vss
 mosfet sky130_fd_pr__nfet_01v8 $inverter_n_w $switch_l {rngbn vss} rngb vss
+channel
+
+# range B input bleed on fd through its switch, and the same number of units on xb
+set ceiling [expr {$row + max($sink_height, [height sky130_fd_pr__nfet_01v8 w $switch_w l $switch_l nf 1 guard 1])}]
+set cursor 0
+mosfet sky130_fd_pr__nfet_01v8 $switch_w $switch_l {fd fdsw} rngb vss
+mosfet sky130_fd_pr__nfet_01v8 $sink_w $sink_l [alternate fdsw vss $input_bleed_units] [lrepeat $input_bleed_units vbnb] vss
+mosfet sky130_fd_pr__nfet_01v8 $sink_w $sink_l [alternate xb vss $input_bleed_units] [lrepeat $input_bleed_units vbnb] vss
 channel
 
 # pmos row: range switches, parking devices, inverter and the cascode bias diode

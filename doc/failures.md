@@ -78,6 +78,17 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **Range B phase margin.** A nulling resistor below 1/gm of the output stage at its range B current put a right-half-plane zero in, for 52 degrees at ff. It is now about 19 kOhm.
 
+**The range B low boundary was not found at fs.** In the clean-clone run of 8878a8a all 20 fs samples of bound_b read every cell undefined down to the bottom of the search, and `signoff sim` without mismatch did the same down to 0.35 uA. The search reads the boundary cell right after a 30 kOhm row. In a scratch run at fs with a 0.56 uA cell, fd sat at 0.767 V under the 6.7 uA of the 30 kOhm row and had to rise to 0.897 V for the new cell. The input diode charges the 0.7 pF of its own gate and of the B gate with its excess current, and the B leg copies that current into the load after its preset, so the load rose to 0.34 V 20 ns into the read. It then fell with a time constant of 30 to 35 ns (the load node's pole is at 5.3 MHz at fs and 6.1 MHz at tt) and still stood 21.7 mV above V_lo at the clock edge, against 7.9 mV below V_lo when the same cell was read twice. bl overshot to 0.254 V and was still 0.220 V at the edge, because the range B loop crosses over at only 2.7 MHz at fs, but that added little. At tt the same residual was 11.6 mV, which put the low boundary at 0.494 uA. With the same row read twice, the boundary sits at 0.58 uA at fs and 0.57 uA at tt, so the ratios are right and only the settling after a large current is wrong. Four changes were tried in scratch runs at fs without mismatch, the last of which is kept:
+
+| Change | Low boundary at fs | Residual at the edge | Kept |
+|---|---|---|---|
+| Range B OTA at its range A tail and source current | not found | 0.097 V on the load against 0.104 V | no, the clamp is not the main part |
+| The range A bleed (10 units) on bl in range B, with 8 more copies on xb | 0.535 uA, 0.405 uA with 7.5 copies | 13.0 mV with 7.5 copies | no, see below |
+| 8 units sunk from fd through a range B switch, with 8 more copies on xb | 0.457 uA | 14.8 mV | no, not enough alone |
+| Mirror units at L=0.5 with those 8 fd units | 0.516 uA | 5.2 mV (tt -2.8 mV, ss -4.2 mV) | yes |
+
+The bleed units on bl work at 0.2 V and carry about 4 % less than copies at about 1 V on xb, so the range A bleed in range B moved the static boundary up by 0.07 to 0.09 uA (13 to 16 %), and with 7.5 copies to balance it the fs boundary fell to 0.405 uA. The units sunk from fd sit near 0.9 V, close to xb, and left the static boundary within 4 % of the old one. The mirror units are now W=8 L=0.5, which halves the gate charge on fd and gateb, and 8 bleed units draw 2 uA through the input in range B alone, so at fs the gate moves 74 mV instead of 130 mV and has settled 50 ns into the read. The shorter units move the static boundary 3 to 7 % down. With the extracted mirror, `signoff sim` without mismatch gives 0.500 and 2.675 uA at fs, 0.595 and 2.583 uA at tt and 0.598 and 2.709 uA at ss. The cost is matching: mirror_ratio_a at tt went from a 3 sigma of 0.177 to 0.223 to 0.167 to 0.240 (mean 0.2035), and the B leg's ratio error now applies to the cell current plus 2.5 uA of bleed at the range B low boundary. In 20 samples at fs, 17 searches found the low boundary (0.433 to 0.653 uA, mean 0.525 uA) and three read undefined down to 0.34 uA, and those three have high boundaries of 2.27 to 2.41 uA.
+
 ## Comparator
 
 **Latch kick above 1 mV.** Common-mode kick from the latch reached the preamp outputs and coupled back through the input pair. Off NMOS overlap capacitors driven from clkb cancel most of it at tt, ss and sf. At ff and fs the fully steered preamp drain pushed the input device into triode and the kick reached 4.5 to 5 mV (see the window comparator below).
