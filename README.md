@@ -29,8 +29,8 @@ Each figure names its run and whether it came from the schematic or an extracted
 |---|---|---|---|
 | Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners | read_a, CI of 8878a8a |
 | Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 1 error at sf, an HRS row after an LRS row | read_b, CI of 8878a8a |
-| Read time, range A, ss | 30 ns | 43 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 25 ns for the written states | readtime_a, CI of 8878a8a |
-| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states | readtime_b, CI of 8878a8a |
+| Read time, range A, ss | 30 ns | 43 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 25 ns for the written states (CI of 8878a8a); 37, 34 and 25 ns on the L=0.5 mirror | readtime_a, CI of 8878a8a and `signoff sim` on the L=0.5 mirror |
+| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states (CI of 8878a8a); 89.75 ns at worst and 59.1 ns for the written states on the L=0.5 mirror | readtime_b, CI of 8878a8a and `signoff sim` on the L=0.5 mirror |
 | Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 208.0 mV over every corner and both ranges | vcell, CI of 8878a8a |
 | Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.48 to 3.11 uA, 3 sigma from 1.81 uA (ff) to 3.86 uA (sf) | bound_a, 20 samples, CI of 8878a8a |
 | Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 15.9 uA, 3 sigma up to 17.3 uA (fs), one fs sample not bracketed | bound_a, 20 samples, CI of 8878a8a |
