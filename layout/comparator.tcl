@@ -9,6 +9,10 @@ set tail_w 6
 set tail_l 1
 set cascode_w 4
 set cascode_l 0.5
+set decap_low_w 3
+set decap_low_l 2
+set decap_high_w 6
+set decap_high_l 3
 set load_l 133
 set load_units 3
 set kick_w 2
@@ -447,7 +451,7 @@ if {$pair_fingers % 4} {
 }
 start_row
 set heights {}
-foreach half {low high} s {l h} reference {vlo vhi} model [list $pair_low_model $pair_high_model] w [list $pair_low_w $pair_high_w] {
+foreach half {low high} s {l h} reference {vlo vhi} model [list $pair_low_model $pair_high_model] w [list $pair_low_w $pair_high_w] decap_w [list $decap_low_w $decap_high_w] decap_l [list $decap_low_l $decap_high_l] {
     set finger_w [expr {$w / double($pair_fingers)}]
     set strips [list tail_$s tail_$s]
     set gates [list tail_$s]
@@ -460,6 +464,8 @@ foreach half {low high} s {l h} reference {vlo vhi} model [list $pair_low_model 
     lappend heights [mosfet $model $finger_w $pair_l $strips $gates vdd]
     lappend heights [mosfet sky130_fd_pr__pfet_01v8_lvt $cascode_w $cascode_l [list pre_n_$s cas_n_$s] vss vdd]
     lappend heights [mosfet sky130_fd_pr__pfet_01v8_lvt $cascode_w $cascode_l [list cas_p_$s pre_p_$s] vss vdd 1]
+    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $decap_w $decap_l [list vdd vdd] cas_n_$s vdd]
+    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $decap_w $decap_l [list vdd vdd] cas_p_$s vdd 1]
     lappend heights [mosfet sky130_fd_pr__pfet_01v8 $tail_w $tail_l [list vdd tail_$s] vbp vdd]
 }
 place_row $heights
