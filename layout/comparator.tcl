@@ -11,7 +11,7 @@ set cascode_w 4
 set cascode_l 0.5
 set decap_low_w 3
 set decap_low_l 2
-set decap_high_w 6
+set decap_high_w 4
 set decap_high_l 3
 set load_l 133
 set load_units 3
