@@ -21,9 +21,10 @@ First review
      - Any read. A large PMOS latch pair throws 24 to 60 fC onto the undecoupled load node, lifting it 0.2 to
        0.6 V against V_lo of 71 to 89 mV.
      - Serious
-     - A continuous-time PMOS preamplifier ahead of each StrongARM latch, with kick cancellation from clkb.
-     - ``comparator`` bench, figure ``kick_mv`` (row ``comparator_kick``). Met at tt, ss and sf, missed at ff
-       and fs (listed in signoff/pending).
+     - A continuous-time PMOS preamplifier ahead of each StrongARM latch, with kick cancellation from clkb,
+       cascodes on the input pair drains and capacitors on the cascode sources.
+     - ``comparator`` bench, figure ``kick_mv`` (row ``comparator_kick``). Met at all five corners on the
+       schematic, 0.05 to 0.89 mV, in ``signoff sim`` of 3e5d9de.
    * - Load node keeps the previous row's voltage
      - read_a at ss, an LRS row followed by an HRS row at 50 ns.
      - Serious
@@ -212,8 +213,9 @@ the specification and the changed plan, with small ngspice runs of a reduced rea
      - Preamp output common mode 0.376 V: the cascode has 76 mV across it at fs and 100 C against 178 mV of
        saturation voltage, so the kick isolation is lost hot.
      - Minor
-     - Not fixed yet (lower output common mode, which costs gain).
-     - ``comparator`` bench, ``kick_mv`` at ff and fs (listed in signoff/pending).
+     - The cascode of the steered high half stays in triode, and capacitors on the cascode sources (about
+       100 fF in the high half, 50 fF in the low half) keep the kick off the load.
+     - ``comparator`` bench, ``kick_mv`` at ff (0.89 mV) and fs (0.67 mV).
    * - Range B is slow after an LRS row
      - Crossover 3.3 to 4.6 MHz, so the clamp's closed-loop time constant is 35 to 48 ns; the cell starts about
        47 mV high after a 6.7 uA row.

@@ -80,6 +80,8 @@ The clamp loop, the cell voltage and the comparator decisions hold at every cros
 
 The comparator kick is 1.36 mV at ff_hot_low_supply and 3.60 mV at ff_rc_high against 1 mV.
 
+With the capacitors on the comparator's cascode sources (revision 3e5d9de), `signoff sim` of the comparator bench at these two crossings gave 0.50 mV at ff_hot_low_supply and 1.42 mV at ff_rc_high, with no wrong decision. The other rows were not run again.
+
 The range A boundaries spread apart at the fast crossings. The low boundary falls to 2.15 uA (-23 %) at ff_rc_high, and the high boundary rises to 15.72 uA (+25 %) at ff_hot_low_supply and 16.21 uA (+29 %) at ff_rc_high.
 
 The range B low boundary falls to 0.365 uA (-35 %) at ff_hot_low_supply. At ff_rc_high the search did not bracket it, because every read from 0.555 uA down to 0.352 uA was flagged undefined, so the boundary lies below 0.352 uA. signoff prints no value for that search and lists the row as not measured.
