@@ -86,7 +86,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **Kick through the new small preamp inputs.** With the load node no longer loaded by 190 fF, the first window comparator kicked the bench's load node by 35 mV at tt and 75 mV at ff. Grounded-gate lvt cascodes on the input pair drains and the pair bodies at vdd brought it to 0.2 mV at tt and 3.2 mV at ff.
 
-**The steered high half carried the kick at ff and fs.** With the load near V_lo the high half is fully steered. Its load-side device carries the whole 3.8 uA tail with its gate at 0.08 V, so it sits in triode, and its output near 0.57 V leaves the grounded-gate cascode some 60 mV at ff. Each step that the latch put on pre_n_h (70 to 170 mV) reached cas_n_h (42 mV) and went through the triode channel onto the load. With the load input of one half tied to a fixed source, the high half alone gave 5.7 mV at ff and the low half alone 0.6 mV. A fixed cascode gate bias does not cure it. An ideal gate source of 0.15 to 0.45 V gave 2.8 to 1.2 mV at ff, and at fs the steered cascode needs its source above about 0.83 V while the balanced pair needs it below 0.70 V. The cascode sources are now held by PMOS capacitors to vdd, W=4 L=3 (about 100 fF) in the high half and W=3 L=2 (about 50 fF) in the low half. Larger capacitors slow the preamp after a large input, because the pair current must recharge the source of a cascode that was off. W=6 L=4 on all four gave 0.49 mV at ff but three wrong decisions at fs and one at ff in scratch runs, W=6 L=3 in the high half left one high decision wrong at fs (`signoff sim` of d50fe2e), and 200 fF on each tail took delay_ns at ss to 4.8 ns. `signoff sim` of the comparator bench on 3e5d9de gave:
+**The steered high half carried the kick at ff and fs.** With the load near V_lo the high half is fully steered. Its load-side device carries the whole 3.8 uA tail with its gate at 0.08 V, so it sits in triode, and its output near 0.57 V leaves the grounded-gate cascode some 60 mV at ff. Each step that the latch put on pre_n_h (70 to 170 mV) reached cas_n_h (42 mV) and went through the triode channel onto the load. With the load input of one half tied to a fixed source, the high half alone gave 5.7 mV at ff and the low half alone 0.6 mV. A fixed cascode gate bias does not cure it. An ideal gate source of 0.15 to 0.45 V gave 2.9 to 1.2 mV at ff in scratch runs, and at fs the steered cascode needs its source above about 0.83 V while the balanced pair needs it below 0.70 V. The cascode sources are now held by PMOS capacitors to vdd, W=4 L=3 (about 100 fF) in the high half and W=3 L=2 (about 50 fF) in the low half. Larger capacitors slow the preamp after a large input, because the pair current must recharge the source of a cascode that was off. W=6 L=4 on all four gave 0.50 mV at ff but one wrong decision at ff and three at fs (`signoff sim` of b76c811), W=6 L=3 in the high half left one high decision wrong at fs (`signoff sim` of d50fe2e), and 200 fF on each tail took delay_ns at ss to 4.8 ns in scratch runs. `signoff sim` of the comparator bench on 3e5d9de gave:
 
 | Corner | kick_mv | errors | preamp_gain | delay_ns |
 |---|---|---|---|---|
@@ -96,6 +96,6 @@ Each entry is a failure met while building the column, with its cause and the fi
 | sf | 0.048 | 0 | 6.20 | 3.19 |
 | fs | 0.669 | 0 | 4.82 | 1.53 |
 
-The same command on 7b33d4c gave 0.136 mV and 4.48 ns at ss. At the crossings the kick came to 0.50 mV at ff_hot_low_supply and 1.42 mV at ff_rc_high, where the high passives lift the steered output further (3.60 mV before). delay_ns at ss comes from the first edge, where the load and the low tap differ by less than 1 uV and the latch resolves from that residue. In scratch runs that printed each decision at ss, that edge went from 4.43 ns at 0.69 uV to 4.54 ns at 0.21 uV, while none of the checked decisions (1.7 to 2.7 mV) grew by more than 0.01 ns.
+The same command on 7b33d4c gave 3.24 mV at ff, and 0.136 mV and 4.48 ns at ss. At the crossings the kick came to 0.50 mV at ff_hot_low_supply and 1.42 mV at ff_rc_high, where the high passives lift the steered output further (3.60 mV before). delay_ns at ss comes from the first edge, where the load and the low tap differ by less than 1 uV and the latch resolves from that residue. In scratch runs that printed each decision at ss, that edge went from 4.43 ns at 0.69 uV to 4.54 ns at 0.21 uV, while none of the checked decisions (1.7 to 2.7 mV) grew by more than 0.01 ns.
 
-**The drawn decoupling moved the offset row with the draw.** The four capacitors sit in the preamplifier row, and the drawn comparator stays DRC clean and LVS matched. `signoff run signoff/comparator.toml` on 3e5d9de gave comparator_offset from -10.52 to +10.29 mV (3 sigma of 20 samples at tt) against 8 mV, where 7b33d4c gave -7.76 to +7.42 mV. The extracted capacitance of pre, lat, arm, q, load and vlo is the same in both revisions to the attofarad; only the cascode sources (5 fF more) and tail_l (2.5 fF more) changed. The extracted netlist lists its devices in an order that the four new devices change, so every sample draws different mismatch for the pairs and latches. On the schematic, where the new devices come last, six samples of each revision gave the same offsets within one bisection step (0.2 mV), and 3 sigma of -8.9 mV in both. The offset is therefore unchanged, and the row at 8 mV has no margin against the draw.
+**The drawn decoupling moved the offset row with the draw.** The four capacitors sit in the preamplifier row, and the drawn comparator stays DRC clean and LVS matched. `signoff run signoff/comparator.toml` on 3e5d9de gave comparator_offset from -10.52 to +10.29 mV (3 sigma of 20 samples at tt) against 8 mV, where 7b33d4c gave -7.76 to +7.42 mV. The extracted capacitance of pre, lat, arm, q, load and vlo is the same in both revisions to the attofarad, and only the cascode sources (5 fF more) and tail_l (2.5 fF more) changed. The extracted netlist lists its devices in an order that the four new devices change, so every sample draws different mismatch for the pairs and latches. On the schematic, where the new devices come last, six samples of each revision gave the same offsets within one bisection step (0.2 mV), and 3 sigma of -8.9 mV in both. The offset is therefore unchanged, and the row at 8 mV has no margin against the draw.
