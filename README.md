@@ -50,7 +50,7 @@ The drawn blocks' own configurations:
 |---|---|---|---|---|
 | clamp | clamp_loop_margin | 50 degrees | 62.7 degrees at worst (ff, range B); DRC clean, LVS match | `signoff run signoff/clamp.toml`, CI of 8878a8a |
 | mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.1999, 0.177 to 0.223 at tt; DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml`, CI of 8878a8a |
-| comparator | comparator_offset | +-8 mV, 3 sigma | -10.52 to +10.29 mV at tt on 3e5d9de (signoff judges tt alone), a new mismatch draw once the cascode-source capacitors were drawn, against -7.76 to +7.42 mV on 7b33d4c; six schematic samples give the same offsets in both revisions (failure notes, Comparator); -11.3 to +11.0 mV at ff by `signoff sim` on an earlier revision; DRC clean, LVS match | `signoff run signoff/comparator.toml` |
+| comparator | comparator_offset | +-8 mV, 3 sigma | -10.52 to +10.29 mV at tt on 3e5d9de (signoff judges tt alone), against -7.76 to +7.42 mV on 7b33d4c before the cascode-source capacitors were drawn; the capacitors themselves leave the offsets unchanged and the cause is not found yet (failure notes, Comparator); -11.3 to +11.0 mV at ff by `signoff sim` on an earlier revision; DRC clean, LVS match | `signoff run signoff/comparator.toml` |
 
 Runs at the corner crossings that the locked corners leave out (slow and cold, fast and hot at 1.62 V, passives against devices) are recorded in `crossings/results.md` and run by `make crossings`, outside CI.
 

@@ -98,4 +98,4 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 The same command on 7b33d4c gave 3.24 mV at ff, and 0.136 mV and 4.48 ns at ss. At the crossings the kick came to 0.50 mV at ff_hot_low_supply and 1.42 mV at ff_rc_high, where the high passives lift the steered output further (3.60 mV before). delay_ns at ss comes from the first edge, where the load and the low tap differ by less than 1 uV and the latch resolves from that residue. In scratch runs that printed each decision at ss, that edge went from 4.43 ns at 0.69 uV to 4.54 ns at 0.21 uV, while none of the checked decisions (1.7 to 2.7 mV) grew by more than 0.01 ns.
 
-**The drawn decoupling moved the offset row with the draw.** The four capacitors sit in the preamplifier row, and the drawn comparator stays DRC clean and LVS matched. `signoff run signoff/comparator.toml` on 3e5d9de gave comparator_offset from -10.52 to +10.29 mV (3 sigma of 20 samples at tt) against 8 mV, where 7b33d4c gave -7.76 to +7.42 mV. The extracted capacitance of pre, lat, arm, q, load and vlo is the same in both revisions to the attofarad, and only the cascode sources (5 fF more) and tail_l (2.5 fF more) changed. The extracted netlist lists its devices in an order that the four new devices change, so every sample draws different mismatch for the pairs and latches. On the schematic, where the new devices come last, six samples of each revision gave the same offsets within one bisection step (0.2 mV), and 3 sigma of -8.9 mV in both. The offset is therefore unchanged, and the row at 8 mV has no margin against the draw.
+**The offset row missed after the decoupling was drawn.** The four capacitors sit in the preamplifier row, and the drawn comparator stays DRC clean and LVS matched. `signoff run signoff/comparator.toml` on 3e5d9de gave comparator_offset from -10.52 to +10.29 mV (3 sigma of 20 samples at tt) against 8 mV, where 7b33d4c gave -7.76 to +7.42 mV. With `--seed 2` the extracted comparator of 3e5d9de gave -9.84 to +10.29 mV and that of 7b33d4c -4.99 to +5.67 mV. The extracted capacitance of pre, lat, arm, q, load and vlo is the same in both revisions to the attofarad, and only the cascode sources (5 fF more) and tail_l (2.5 fF more) changed. The capacitors themselves do not move the offset. The first four samples of the 3e5d9de run, repeated with the capacitor gates tied to vdd and every draw kept, gave the same offsets within one bisection step, and six schematic samples of both revisions, where the new devices come last, agreed within 0.2 mV. The extracted netlist lists its devices in an order that the new devices change, so each sample draws different mismatch for the pairs and latches, but two draws that are both wider than before make chance alone unlikely, and the cause is not found yet.
