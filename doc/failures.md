@@ -38,7 +38,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **sl and bl dipped under vss at the start of writes.** It had two causes. At the start of a SET after a reset, wdl settles about 0.3 ns after wr rises, so slh pulsed high for that time. Each time slh rose, the sl driver's gate fell about 0.7 V at once, because the switch shares its charge with the channel of the long sink device below it, and sl, released by sll at the same moment, followed through the Miller capacitor to -0.22 V at tt. slh now waits for the second delay cell of the write, and sll lets go one cell after slh rises, so the gate's first drop happens while sl is still held. blh did the same to bl at the start of a reset after a SET (-101 mV in read_b at ff), and it is gated the same way, with bll letting go one cell after blh rises.
 
-**An HRS row after an LRS row read 1 at sf.** In range B at sf, and in range A at sf in one run, the register kept the 1 of the LRS row although the comparator's high output had fallen 2.7 ns before the register clock, in a run that saved those nodes. The outcome changes with the integration step (1 or 0.5 ns), the bench cell's capacitor and the write drivers' gate pull-ups, so the cause is not found yet, and the range B row is listed.
+**An HRS row after an LRS row read 1 at sf.** In range B at sf, and in range A at sf in one run, the register kept the 1 of the LRS row although the comparator's high output had fallen 2.7 ns before the register clock, in a run that saved those nodes. The outcome changes with the integration step (1 or 0.5 ns), the bench cell's capacitor and the write drivers' gate pull-ups, so the cause is not found yet. read_b read every row right at every corner in the run of 7b33d4c. With the L=0.5 mirror units (da5279a), read_a at sf read row 9 (475 kOhm after a 4 kOhm row) as 1, although bl had settled to 0.200 V 20 ns before the edge, and with the comparator's cascode-source capacitors added (one run, d50fe2e merged onto da5279a) it read every row right.
 
 **With the reference current missing, HRS reads returned 1 at ff and fs.** The bench takes iref away and leaves the 100 MOhm of its source, so the bias falls to about 1/200 of its value. The load and both taps then sit within 2 mV of vss, the preamps have no tail current, and the latches decided on their own history (2 of 6 HRS reads returned 1 at ff). A bias detector now sits in the reference block: four vbnb units sink about 1 uA against a keeper of four W=0.42 L=20 PMOS in series (70 to 240 nA over the corners), so its node rises only when iref is missing. The read path then holds dout at 0 and raises uflag.
 
@@ -57,6 +57,8 @@ Each entry is a failure met while building the column, with its cause and the fi
 **Labels placed on other devices' pins merged nets in a schematic.** Two new cascodes were placed where two load resistors already stood, so their labels touched the resistors' pins and xschem exited with code 10. The Makefile caught the exit code. The devices were moved to free places.
 
 **The read-time fake counted the word line's kick.** On the two-row slice the fake read path sensed every current into bl, including the charge that the rising word line couples through the access device. Its filter then started 57 mV below zero and read times from idle came out 1 to 1.5 ns late. The fake now clips the sensed current at zero.
+
+**CI took 50 minutes.** Three ways to shorten the boundary and read-time runs moved their figures and were not taken. With KLU in place of the default solver, a bound_b sample at ss took 20 % less time, but its range B low boundary moved from 0.376 to 0.497 uA (revision 9deab2f, without mismatch). Ending each boundary run 0.35 periods earlier, with the largest step kept at what ngspice took for the longer run, left the range A figures at ss unchanged, but in range B at ss a 395 kOhm cell after the 30 kOhm row read 1 in a run ending at 246 ns and right in one ending at 290 ns, so the decision hung on the step sequence. That range B decision was the settling fault that the mirror now mends (see the range B low boundary below). The trapezoidal rule in the read-time slice read an HRS cell from idle wrong even at two periods at ss, where gear reads it right after 7 ns. The read-time search now reads each case at the worst time found so far and bisects only the cases that are wrong there. At tt it made 36 runs instead of 84, with the same worst (40 ns) and written-state (28 ns) figures, and readtime_a at ss took about 8 minutes beside seven other runs, against about 13 in the clean-clone run of 8878a8a.
 
 **The power-up run stalled near 77 ns of the supply ramp.** With gear integration at tt, and with the trapezoidal rule at tt, ss and sf, ngspice cut its step to some 1e-17 s at one time point and got no further. The bench's reference sink was an ideal current source, so at the start of the ramp it held iref at -31 V, and every PMOS gate on iref stayed about 30 V below its source while vdd rose. Near 76 ns the reference cascode turned on and iref began to rise by some 17 V in 3 ns, which coupled the drains of the iref copies (ref1, str1, pre1) 0.8 V above vdd. Whether ngspice got through this depended on its step sequence rather than on the mirror. At tt in range A with the extracted mirror, runs of the first 77, 80, 100 and 120 ns ended in 9 to 11 s while runs of 78 and 79 ns had not ended after 90 and 60 s, and the schematic mirror went through the same jump of iref. The extracted mirror itself matches its schematic device for device, and its dummies have every terminal on vdd. The harness's sink now copies the current of its ideal source and loses it within some 50 mV of vss, as a transistor sink does. iref is then carried up by the ramp on its gate capacitance and pulled down to its operating point afterwards, and the power-up bench is back on gear integration. The boundary slice still integrates by the trapezoidal rule, which runs 30 % faster with boundaries within 0.1 % of gear in four samples. The read-time slice stays on gear, because its read times moved by up to 30 ns under trapezoidal integration with a 5 ns step.
 
