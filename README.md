@@ -23,34 +23,38 @@ The clamp, the mirror and the window comparator are drawn in Magic by one script
 
 ## Results
 
-Each figure names its run and whether it came from the schematic or an extracted layout. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic (the extracted comparator's latch is too slow for the register clock at ss, see `signoff/pending`). "CI of 8878a8a" means the `signoff run` of `.ci/run` on a clean clone of revision 8878a8a, whose circuits and benches are those of this revision. The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`. Rows that miss stand in `signoff/pending` with their reasons.
+Each figure names its run and whether it came from the schematic or an extracted layout. "CI of bc1247e" is the `signoff run` of `.ci/run` on a clean clone of revision bc1247e, whose circuits and benches are those of this revision (later commits change only the order in which benches are queued, and text). The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic, because the extracted comparator's latch is still too slow in the column (see `signoff/pending`). The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`, and rows that miss stand in `signoff/pending` with their reasons and attempts.
 
-| Row | Limit | Result (extracted clamp and mirror) | Run |
+| Row | Limit | Result (schematic, with the extracted clamp and mirror) | Run |
 |---|---|---|---|
-| Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners | read_a, CI of 8878a8a |
-| Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 1 error at sf, an HRS row after an LRS row | read_b, CI of 8878a8a |
-| Read time, range A, ss | 30 ns | 43 ns for the 50 kOhm limit cell, 34 ns for the 10 kOhm one, 25 ns for the written states (CI of 8878a8a); 37, 34 and 25 ns on the L=0.5 mirror | readtime_a, CI of 8878a8a and `signoff sim` on the L=0.5 mirror |
-| Read time, range B, ss | 100 ns | 89.75 ns at worst, 77.5 ns for the written states (CI of 8878a8a); 89.75 ns at worst and 59.1 ns for the written states on the L=0.5 mirror | readtime_b, CI of 8878a8a and `signoff sim` on the L=0.5 mirror |
-| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 208.0 mV over every corner and both ranges | vcell, CI of 8878a8a |
-| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.48 to 3.11 uA, 3 sigma from 1.81 uA (ff) to 3.86 uA (sf) | bound_a, 20 samples, CI of 8878a8a |
-| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 15.9 uA, 3 sigma up to 17.3 uA (fs), one fs sample not bracketed | bound_a, 20 samples, CI of 8878a8a |
-| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.48 to 0.57 uA at tt, ss, ff and sf, 3 sigma 0.30 to 0.71 uA, not found at fs (CI of 8878a8a); with the L=0.5 mirror units 0.500 uA at fs, 0.595 uA at tt and 0.598 uA at ss without mismatch, and at fs 17 of 20 samples found (mean 0.525 uA, 0.433 to 0.653 uA), 3 undefined down to 0.34 uA | bound_b, CI of 8878a8a; `signoff sim` at fs (20 samples), tt and ss on the L=0.5 mirror |
-| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.62 to 2.91 uA, 3 sigma up to 3.20 uA (fs) in the CI of 8878a8a; with the L=0.5 mirror units mean 2.667 uA and 3 sigma 2.09 to 3.25 uA at fs, and 2.583 uA at tt and 2.709 uA at ss without mismatch | bound_b, CI of 8878a8a; `signoff sim` at fs (20 samples), tt and ss on the L=0.5 mirror |
-| Clamp phase margin | 50 degrees | 56.8 degrees at worst (ff, range B) | loop, CI of 8878a8a |
-| Power-up settling | 2 us | 1.15 to 1.3 us at all five corners in both ranges | startup, `signoff sim` at each corner on 0c0eeba |
-| Supply current, tt, range A every 50 ns | 150 uA | 84.4 uA | power, CI of 8878a8a |
-| sl and bl within the rails | 100 mV | range A 42.3 mV at tt, 33.9 mV at ss, 48.6 mV at sf; range B 59.2 mV at sf, and 60.7 mV at tt and 63.5 mV at ss on the L=0.5 mirror; the other corners not run yet | read_a and read_b, signoff sim of 3783bb5 and of the L=0.5 mirror |
+| Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners | read_a, CI of bc1247e |
+| Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 2 at sf, HRS rows read right after an LRS row | read_b, CI of bc1247e |
+| Read time, range A, ss | 30 ns | 37 ns for the 50 kOhm limit cell after an open row, 25 ns for the written states | readtime_a, CI of bc1247e |
+| Read time, range B, ss | 100 ns | 89.75 ns at worst, 59.1 ns for the written states | readtime_b, CI of bc1247e |
+| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV over every corner and both ranges | vcell, CI of bc1247e |
+| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.38 to 3.01 uA, 3 sigma from 1.67 to 4.36 uA (both at sf) | bound_a, 20 samples, CI of bc1247e |
+| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 15.5 uA at tt, ss, ff and sf, 3 sigma up to 19.3 uA (ss); 13 of 20 fs samples not bracketed | bound_a, 20 samples, CI of bc1247e |
+| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.47 to 0.63 uA, 3 sigma from 0.20 uA (ss) to 1.00 uA (sf); 6 of 100 samples not bracketed | bound_b, 20 samples, CI of bc1247e |
+| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.59 to 2.83 uA, 3 sigma up to 3.46 uA (fs) | bound_b, 20 samples, CI of bc1247e |
+| Clamp phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | loop, CI of bc1247e |
+| Power-up settling | 2 us | 1.2 to 1.4 us at all five corners in both ranges | startup, CI of bc1247e |
+| Supply current, tt, range A every 50 ns | 150 uA | 84.6 uA | power, CI of bc1247e |
+| Comparator decisions and kick | 0 errors, 1 mV | 0 errors at every corner; kick 0.05 to 0.88 mV (ff) | comparator, CI of bc1247e |
+| Preamp gain | no row | 5.40 at tt, 6.96 at ss, 4.26 at ff, 6.20 at sf, 4.82 at fs | comparator, CI of bc1247e |
+| sl and bl within the rails | 100 mV | range A 29.2 to 42.2 mV, range B 40.1 to 63.5 mV over the corners | read_a and read_b, CI of bc1247e |
+| Misuse rows | see `signoff/rapwin.toml` | all met at every corner | misuse, CI of bc1247e |
+| Bench cell rows | see `signoff/rapwin.toml` | all met at every corner | cell, CI of bc1247e |
 | Model agreement, sequencer rows | | not built | |
 
-The range A read time, the boundaries and one range B read at sf still miss, and the rail excursion is not yet run at every corner. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss); a load of its own for the high half fixed the high boundary at tt but slowed the mirror input, and was taken out. The mirror's single A unit spreads the ratio by 3.8 to 5.7 % sigma with L=1 units and 6.0 % at tt with the L=0.5 units now drawn, which the bleed current multiplies at the low boundary. The L=0.5 units and the range B input bleed let the range B boundaries settle at fs after an LRS row, at that cost in matching (doc/failures.md). These are listed in `signoff/pending` with the drawn comparator's slow latch.
+The range A read time, the four boundaries and two range B reads at sf miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss). The mirror's units went from L=1 to L=0.5 with a range B input bleed, which lets range B settle within the read after an LRS row (the fs boundaries are found again and the range A read time fell from 43 to 37 ns), but the single A unit now spreads the ratio by 6 % sigma at tt, which the bleed multiplies at the range A low boundary. An HRS row read right after an LRS row can still return 1 at sf, and its cause is not found. All of these stand in `signoff/pending`, with the attempts in `doc/failures.md`.
 
 The drawn blocks' own configurations:
 
 | Block | Row | Limit | Result (extracted) | Run |
 |---|---|---|---|---|
-| clamp | clamp_loop_margin | 50 degrees | 62.7 degrees at worst (ff, range B); DRC clean, LVS match | `signoff run signoff/clamp.toml`, CI of 8878a8a |
-| mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.2035, 0.167 to 0.240 at tt with W=8 L=0.5 units (mean 0.1999, 0.177 to 0.223 with L=1 in the CI of 8878a8a); DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml` on the L=0.5 mirror |
-| comparator | comparator_offset | +-8 mV, 3 sigma | -10.52 to +10.29 mV at tt on 3e5d9de (signoff judges tt alone), against -7.76 to +7.42 mV on 7b33d4c before the cascode-source capacitors were drawn; the capacitors themselves leave the offsets unchanged and the cause is not found yet (failure notes, Comparator); -11.3 to +11.0 mV at ff by `signoff sim` on an earlier revision; DRC clean, LVS match | `signoff run signoff/comparator.toml` |
+| clamp | clamp_loop_margin | 50 degrees | 62.7 degrees at worst (ff, range B); DRC clean, LVS match; SIGNOFF PASS | `signoff run signoff/clamp.toml`, CI of bc1247e |
+| mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.2035, 0.167 to 0.240 at tt with W=8 L=0.5 units (0.177 to 0.223 with the L=1 units of 8878a8a); DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml`, CI of bc1247e |
+| comparator | comparator_offset | +-8 mV, 3 sigma | -10.52 to +10.29 mV at tt (signoff judges tt alone), against -7.76 to +7.42 mV on 7b33d4c before the cascode-source capacitors were drawn; DRC clean, LVS match | `signoff run signoff/comparator.toml`, CI of bc1247e |
 
 Runs at the corner crossings that the locked corners leave out (slow and cold, fast and hot at 1.62 V, passives against devices) are recorded in `crossings/results.md` and run by `make crossings`, outside CI.
 
@@ -66,7 +70,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`. The clean-clone run of revision 8878a8a on 8 cores took 50 minutes (3007 s), against an aim of 30. The 200 boundary samples, the read-time searches at ss (about 13 minutes each) and five power-up runs that stalled until their 10-minute limit took most of it, and the tests took 2.6 minutes. The power-up runs of 0c0eeba end in 2.2 to 6.5 minutes each.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision bc1247e on 8 cores took 37 minutes (2205 s), against an aim of 30. The 200 boundary samples (about 35 s each) take half of the simulation time, the ten pattern reads 5 to 7 minutes each, the ten power-up runs 2 to 4 minutes and the read-time searches at ss 5 to 6.5 minutes. The tests take half a minute on 8 workers.
 
 ## Files
 
