@@ -177,8 +177,12 @@ the specification and the changed plan, with small ngspice runs of a reduced rea
      - The A-leg ratio error applies to the cell current plus the bleed, so at the low boundary it counts
        (2.8 + 2.5)/2.8 = 1.89 times; with an A-leg sigma near 4.9 % at -40 C the low boundary's 3 sigma is 28 %.
      - Serious
-     - Not fixed yet. The mirror needs about four times the unit area or a unit out of weak inversion; the bleed
-       stays doubled because the clamp's faster loop needs it for its margin with an open cell.
+     - Not fixed yet, and now larger. The mirror needs about four times the unit area or a unit out of weak
+       inversion; the bleed stays doubled because the clamp's faster loop needs it for its margin with an open
+       cell. The units went from L=1 to L=0.5 so that range B settles after an LRS row, and range B now carries a
+       2 uA input bleed as well, so the B leg's error also counts on more than the cell current. In the clean-clone
+       run of bc1247e the A-leg ratio spread to 0.167 to 0.240 (3 sigma) and the range B low boundary to 0.20 to
+       1.00 uA.
      - ``mirror_ratio`` of the mirror's own configuration; ``bound_a`` and ``bound_b`` with 20 samples (listed
        in signoff/pending).
    * - The bleed copy on the load sits out of saturation
