@@ -10,7 +10,7 @@ OSDI := build/cells/rapwin_cell.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layouts pictures cell read check test signoff clean
+.PHONY: all build netlists layouts pictures datasheet cell read check test signoff clean
 
 all: build read
 
@@ -35,6 +35,13 @@ build/layout/%.gds: layout/%.tcl layout/procedures.tcl
 # layout pictures for the README, committed with their generator
 pictures: layouts
 	$${PYTHON_EXE:-python3} doc/layout_pictures.py $(BLOCKS)
+
+# datasheet tables and curves from the reports of the last make check, and one typical read; RUN names that run
+RUN ?= the last make check
+datasheet: build
+	signoff sim signoff/rapwin.toml bound_a --corner tt --samples 0 --out build/signoff/read_plot
+	python3 doc/read_plot.py build/signoff/read_plot/spec/bound_a/tt "$(RUN)"
+	python3 doc/figures.py "$(RUN)"
 
 cell: $(OSDI)
 
