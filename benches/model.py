@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Column model against the transistors at one corner, run by signoff as the command bench model.
-
-Block decks at the corner give the model's parameter file, the model's own boundary search runs in Icarus,
-and the transistor boundary decks run once each without mismatch. Every file is made in SIGNOFF_DIR."""
 
 import math
 import os

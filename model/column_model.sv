@@ -132,7 +132,7 @@ module column_model (
     ren_pre_end_delay = get("ren_pre_end_delay") * 1e9;
   endtask
 
-  // a bridge from sl to vss is in parallel with the line's driver; one to vdd lifts sl against it
+  // the sl bridges are held for the defect sweep and do not act on the read yet
   always @* series_total = series;
 
   real r_selected, i_cell, i_follower, v_bl, i_leg, v_load, v_lo, v_hi;
