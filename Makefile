@@ -69,5 +69,13 @@ check: test signoff
 crossings: build
 	signoff run -j 3 crossings/rapwin_crossings.toml
 
+# bridges and shorts on bl and sl swept on the model at -40, 25 and 100 C, with a few points on the transistors,
+# outside CI; recorded in defects/results.md
+.PHONY: defects
+defects: build
+	for corner in cold typical hot; do \
+		signoff sim defects/rapwin_defects.toml sweep --corner $$corner --out build/signoff/defects_$$corner || exit 1; done
+	python3 defects/results.py "$(RUN)"
+
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
-// bl held at bl_zero + bl_slope * i; the cell current is bl over the cell and the series drop of
-// the access device and the source line driver; the follower current that reaches the mirror recovers
-// from the previous row with tau_rise or tau_fall
+// bl held at bl_zero + bl_slope * i; the cell current is bl less sl over the cell and the access device, and sl
+// sits on the source line driver's pull-down; the follower current that reaches the mirror recovers from the
+// previous row with tau_rise or tau_fall
 module clamp (
   input logic enable,
   input real r_cell,
@@ -14,6 +14,9 @@ module clamp (
   input real bridge_bl_vdd,
   input real bridge_bl_vss,
   input real bridge_bl_sl,
+  input real bridge_sl_vdd,
+  input real bridge_sl_vss,
+  input real sl_pulldown,
   input real vdd,
   output real i_cell,
   output real i_follower,
@@ -22,6 +25,8 @@ module clamp (
   localparam real STEP = 0.05;
   real target;
   real tau;
+  real v_sl;
+  real g_cell, g_sl_vdd, g_sl_vss, g_bl_sl;
 
   initial i_follower = 0.0;
 
@@ -31,11 +36,26 @@ module clamp (
     return (ohms > 0.0) ? 1.0 / ohms : 0.0;
   endfunction
 
+  // sl is held by the driver's pull-down (sl_pulldown, part of series); with it left at 0 sl is ideal ground and
+  // the sl bridges do nothing. bl and sl are solved together by a few fixed-point steps.
   always @* begin
-    if (enable && r_cell > 0.0) i_cell = bl_zero / (r_cell + series - bl_slope);
-    else i_cell = 0.0;
-    v_bl = enable ? bl_zero + bl_slope * i_cell : 0.0;
-    target = i_cell + v_bl * (conductance(bridge_bl_vss) + conductance(bridge_bl_sl))
+    g_sl_vdd = conductance(bridge_sl_vdd);
+    g_sl_vss = conductance(bridge_sl_vss);
+    g_bl_sl = conductance(bridge_bl_sl);
+    v_bl = enable ? bl_zero : 0.0;
+    v_sl = 0.0;
+    i_cell = 0.0;
+    if (enable && r_cell > 0.0) begin
+      g_cell = 1.0 / (r_cell + series - sl_pulldown);
+      for (int step = 0; step < 30; step++) begin
+        if (sl_pulldown > 0.0)
+          v_sl = (v_bl * (g_cell + g_bl_sl) + vdd * g_sl_vdd)
+                 / (g_cell + g_bl_sl + g_sl_vdd + g_sl_vss + 1.0 / sl_pulldown);
+        i_cell = (v_bl - v_sl) * g_cell;
+        v_bl = bl_zero + bl_slope * i_cell;
+      end
+    end
+    target = i_cell + v_bl * conductance(bridge_bl_vss) + (v_bl - v_sl) * g_bl_sl
              - (vdd - v_bl) * conductance(bridge_bl_vdd);
     if (target < 0.0) target = 0.0;
   end

@@ -21,6 +21,7 @@ module column_model (
   real bridge_sl_vdd = 0.0;
   real bridge_sl_vss = 0.0;
   real bridge_bl_sl = 0.0;
+  real sl_pulldown = 0.0;
 
   string names [0:COUNT-1] = '{"vdd", "v_lo", "v_hi", "v_pre", "r_load", "offset_lo", "offset_hi", "delay_lo", "delay_hi",
     "cclk_delay", "dclk_delay", "rst_delay", "pre_end_delay", "ren_pre_end_delay",
@@ -82,6 +83,11 @@ module column_model (
     bridge_bl_sl = bl_sl;
   endtask
 
+  // the sl driver's pull-down resistance in a read, which the sl bridges work against
+  task automatic set_sl_pulldown(input real ohms);
+    sl_pulldown = ohms;
+  endtask
+
   function automatic real pick(input string name);
     return get({name, range_b ? "_b" : "_a"});
   endfunction
@@ -132,7 +138,6 @@ module column_model (
     ren_pre_end_delay = get("ren_pre_end_delay") * 1e9;
   endtask
 
-  // the sl bridges are held for the defect sweep and do not act on the read yet
   always @* series_total = series;
 
   real r_selected, i_cell, i_follower, v_bl, i_leg, v_load, v_lo, v_hi;
@@ -148,7 +153,8 @@ module column_model (
 
   clamp bitline (.enable(read_on), .r_cell(r_selected), .bl_zero(bl_zero), .bl_slope(bl_slope), .series(series_total),
     .tau_rise(clamp_rise), .tau_fall(clamp_fall), .bridge_bl_vdd(bridge_bl_vdd), .bridge_bl_vss(bridge_bl_vss),
-    .bridge_bl_sl(bridge_bl_sl), .vdd(vdd), .i_cell(i_cell), .i_follower(i_follower), .v_bl(v_bl));
+    .bridge_bl_sl(bridge_bl_sl), .bridge_sl_vdd(bridge_sl_vdd), .bridge_sl_vss(bridge_sl_vss),
+    .sl_pulldown(sl_pulldown), .vdd(vdd), .i_cell(i_cell), .i_follower(i_follower), .v_bl(v_bl));
 
   mirror legs (.i_in(i_follower), .v_load(v_load), .v_lo(v_lo), .v_hi(v_hi), .ratio_low(ratio_low),
     .offset_low(offset_low), .ratio_high(ratio_high), .offset_high(offset_high), .tau_rise(mirror_rise),
