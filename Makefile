@@ -10,7 +10,7 @@ OSDI := build/cells/rapwin_cell.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layouts pictures cell read check test signoff clean
+.PHONY: all build netlists layouts pictures cell read seq check test signoff clean
 
 all: build read
 
@@ -48,6 +48,12 @@ read: build
 	@grep '^\* row' build/signoff/rapwin.sim.read_a/spec/read_a/tt/post.log
 	signoff sim signoff/rapwin.toml read_b --corner tt
 	@grep '^\* row' build/signoff/rapwin.sim.read_b/spec/read_b/tt/post.log
+
+# sequencer testbench, reset test and OpenROAD flow, each run once through signoff
+seq: cell
+	signoff sim signoff/rapwin.toml seq_bench --corner tt
+	signoff sim signoff/rapwin.toml seq_reset --corner tt
+	signoff sim signoff/rapwin.toml seq_flow --corner tt
 
 test: build
 	python3 -m pytest -q -n 8 tests

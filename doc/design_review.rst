@@ -95,9 +95,10 @@ Second review
      - Range B at ss with a five-cycle wait at 20 ns: the load charges for 16 ns only and LRS or undefined
        cells read low.
      - Serious
-     - Not built yet. The sequencer must drive the column clock as one strobe at the end of each wait, and the
-       column model must discharge its load on every clock edge so that a wrong connection fails its bench.
-     - Listed in signoff/pending under ``sequencer``.
+     - The sequencer drives the column clock as one strobe at the end of each wait, with the address stepped on
+       the strobe's edge. The column model must still discharge its load on every clock edge so that a wrong
+       connection fails its bench.
+     - seq_bench (strobe count and reads at the least waits); against the column model once it is built.
    * - The read time row uses easy cells
      - A 50 kOhm cell in range A needs about 31 ns on the plan's figures while the row prints 23 ns.
      - Serious

@@ -44,7 +44,12 @@ Each figure names its run and whether it came from the schematic or an extracted
 | sl and bl within the rails | 100 mV | range A 29.2 to 42.2 mV, range B 40.1 to 63.5 mV over the corners | read_a and read_b, CI of bc1247e |
 | Misuse rows | see `signoff/rapwin.toml` | all met at every corner | misuse, CI of bc1247e |
 | Bench cell rows | see `signoff/rapwin.toml` | all met at every corner | cell, CI of bc1247e |
-| Model agreement, sequencer rows | | not built | |
+| Model agreement | | not built | |
+| Sequencer testbench | 0 failures | 0 against a behavioural stand-in of the column; the column model is not in this branch, so the row is not met | seq_bench, `signoff sim` of a local copy of the configuration |
+| Sequencer outputs after reset | 0 unknown | 0 on the RTL and on the synthesised netlist | seq_reset, `signoff sim` |
+| Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns | 13.09 ns (slow), 15.05 ns (fast) | seq_flow, `signoff sim` |
+| Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.48 ns (slow), 0.11 ns (fast) | seq_flow, `signoff sim` |
+| Sequencer routing violations | 0 | 0 | seq_flow, `signoff sim` |
 
 The range A read time, the four boundaries and two range B reads at sf miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss). The mirror's units went from L=1 to L=0.5 with a range B input bleed, which lets range B settle within the read after an LRS row (the fs boundaries are found again and the range A read time fell from 43 to 37 ns), but the single A unit now spreads the ratio by 6 % sigma at tt, which the bleed multiplies at the range A low boundary. An HRS row read right after an LRS row can still return 1 at sf, and its cause is not found. All of these stand in `signoff/pending`, with the attempts in `doc/failures.md`.
 
@@ -60,11 +65,12 @@ Runs at the corner crossings that the locked corners leave out (slow and cold, f
 
 ## Use
 
-A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xschem, OpenVAF, Magic, netgen, KLayout and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xschem, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem leaves, compiles the bench cell, and runs the typical column read in both ranges, printing for each of the 16 rows the written value, dout and uflag |
+| `make seq` | Runs the sequencer's testbench, reset test and OpenROAD flow once each through `signoff sim` |
 | `make check` | Runs the measurement tests and `signoff run` on every configuration in `signoff/` |
 | `make layouts` | Draws the clamp, mirror and comparator with their Magic scripts into `build/layout/` |
 | `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
@@ -81,7 +87,9 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `crossings/` | The crossing-corner configuration and its recorded results |
 | `spice/` | readpath and column, with the decoder, write control and clock generator in sky130_fd_sc_hd cells |
 | `cells/` | The bench cell, a Verilog-A filamentary valence-change device |
-| `benches/` | ngspice decks, one for each bench of `signoff/rapwin.toml`, and the read-out script of the pattern read |
+| `benches/` | ngspice decks, one for each bench of `signoff/rapwin.toml`, the read-out script of the pattern read, and the sequencer's Icarus testbench and reset test with their scripts |
+| `rtl/` | The sequencer, described in `doc/sequencer.md` |
+| `flow/` | The sequencer's OpenROAD flow script, its `config.mk` and its constraints |
 | `signoff/` | The column's configuration, the drawn blocks' configurations, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs |
-| `doc/` | Design review table, design failure notes, layout pictures and their generator |
+| `doc/` | Design review table, design failure notes, the sequencer's reference, layout pictures and their generator |
