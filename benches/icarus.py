@@ -8,12 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SECONDS = 600
 
 
-def simulate(sources, work, name, plusargs=(), defines=()):
+def simulate(sources, work, name, top, plusargs=(), defines=()):
     """Compile and run; the simulator's own output is kept in WORK/NAME.log and returned."""
     work.mkdir(parents=True, exist_ok=True)
     image = work / f"{name}.vvp"
     log = work / f"{name}.log"
-    compile_command = ["iverilog", "-g2012", *(f"-D{define}" for define in defines), "-o", str(image),
+    compile_command = ["iverilog", "-g2012", "-s", top, *(f"-D{define}" for define in defines), "-o", str(image),
                        *map(str, sources)]
     run_command = ["vvp", "-N", str(image), *plusargs]
     with open(log, "w") as handle:

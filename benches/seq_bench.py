@@ -4,7 +4,6 @@
 import argparse
 import glob
 import os
-import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -12,16 +11,22 @@ from pathlib import Path
 from icarus import ROOT, figure, simulate
 
 
+def block_parameters(work):
+    """The model's parameters from its own block runs at this corner (benches/model.py)."""
+    import model
+
+    try:
+        values = model.parameters(model.Corner())
+    except model.BenchError as failure:
+        raise RuntimeError(f"the model's block runs failed: {failure}")
+    path = work / "model.params"
+    model.write_parameters(path, values)
+    return path
+
+
 def model_params(arguments, work):
-    """The model's parameter file, given or made by the model's own script at this corner."""
-    if arguments.params_command:
-        path = work / "model_params"
-        command = shlex.split(arguments.params_command) + [str(path)]
-        result = subprocess.run(command, cwd=ROOT, timeout=1800)
-        if result.returncode != 0:
-            raise RuntimeError(f"the model's parameter script failed with {result.returncode}")
-    else:
-        path = ROOT / arguments.params
+    """The model's parameter file, given or made from block runs."""
+    path = block_parameters(work) if arguments.params_from_blocks else ROOT / arguments.params
     if not path.is_file():
         raise RuntimeError(f"no model parameter file {path}")
     return path
@@ -32,7 +37,7 @@ def main():
     parser.add_argument("--model", action="append", required=True, help="model sources, a glob from the root")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--params", help="parameter file of the model")
-    source.add_argument("--params-command", help="command that writes the parameter file named as its last argument")
+    source.add_argument("--params-from-blocks", action="store_true", help="make the parameters from block runs")
     arguments = parser.parse_args()
 
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/seq_bench")
@@ -41,10 +46,10 @@ def main():
         if not models:
             raise RuntimeError(f"no model source in {' '.join(arguments.model)}")
         params = model_params(arguments, work)
-        text = simulate([ROOT / "rtl/sequencer.sv", ROOT / "benches/seq_bench.sv", *models], work, "seq_bench",
+        text = simulate([ROOT / "rtl/sequencer.sv", ROOT / "benches/seq_bench.sv", *models], work, "seq_bench", "seq_bench",
                         plusargs=[f"+model_params={params}"])
         failures = figure(text, "failures")
-    except (RuntimeError, subprocess.TimeoutExpired, OSError) as error:
+    except (RuntimeError, ImportError, subprocess.TimeoutExpired, OSError) as error:
         sys.exit(f"seq_bench: {error}")
 
     for line in text.splitlines():

@@ -32,10 +32,10 @@ def synthesise(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/seq_reset")
     try:
-        rtl = simulate([ROOT / "rtl/sequencer.sv", ROOT / "benches/seq_reset.sv"], work, "rtl")
+        rtl = simulate([ROOT / "rtl/sequencer.sv", ROOT / "benches/seq_reset.sv"], work, "rtl", "seq_reset")
         netlist = synthesise(work / "synth")
         gates = simulate([CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v", netlist, ROOT / "benches/seq_reset.sv"],
-                         work, "netlist", defines=["FUNCTIONAL", "UNIT_DELAY=#1"])
+                         work, "netlist", "seq_reset", defines=["FUNCTIONAL", "UNIT_DELAY=#1"])
         counts = {"rtl": figure(rtl, "unknown_outputs"), "netlist": figure(gates, "unknown_outputs")}
     except (RuntimeError, subprocess.TimeoutExpired, OSError) as error:
         sys.exit(f"seq_reset: {error}")

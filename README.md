@@ -45,7 +45,7 @@ Each figure names its run and whether it came from the schematic or an extracted
 | Misuse rows | see `signoff/rapwin.toml` | all met at every corner | misuse, CI of bc1247e |
 | Bench cell rows | see `signoff/rapwin.toml` | all met at every corner | cell, CI of bc1247e |
 | Model agreement | | not built | |
-| Sequencer testbench | 0 failures | 0 against a behavioural stand-in of the column; the column model is not in this branch, so the row is not met | seq_bench, `signoff sim` of a local copy of the configuration |
+| Sequencer testbench | 0 failures | 0 of 233 checks against the column model at tt, with the model copied in for the run because it is not in this revision, so the row stands in `signoff/pending` | seq_bench, `signoff sim` |
 | Sequencer outputs after reset | 0 unknown | 0 on the RTL and on the synthesised netlist | seq_reset, `signoff sim` |
 | Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns | 13.09 ns (slow), 15.05 ns (fast) | seq_flow, `signoff sim` |
 | Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.48 ns (slow), 0.11 ns (fast) | seq_flow, `signoff sim` |

@@ -56,8 +56,8 @@ The wait of the scan's range is read when the scan starts and again at every str
 
 | Run | What it does | Result |
 |---|---|---|
-| `seq_bench` | Self-checking Icarus testbench of the sequencer against the column model: no undefined row, row 0, row 15, three rows, and reset in the middle of a scan, in both ranges at the default and the least waits; checks the bits, count, first address, scan length, strobe count and `ren` | 0 failures against a behavioural stand-in of the column (`tests/cases/`); the column model is not in this branch yet |
+| `seq_bench` | Self-checking Icarus testbench of the sequencer against the column model: no undefined row, row 0, row 15, three rows, and reset in the middle of a scan, in both ranges at the default and the least waits; checks the bits, count, first address, scan length, strobe count and `ren` | 0 failures of 233 checks against the column model with its parameters from block runs at tt, and 0 against a behavioural stand-in of the column |
 | `seq_reset` | Reset with known inputs, reset in a scan with every other input unknown, and release with `start` low, on the RTL and on the stock flow's synthesised netlist with the sky130_fd_sc_hd Verilog models | 0 unknown output bits on both |
 | `seq_flow` | Stock OpenROAD flow on sky130hd (synthesis to route, 30 % core utilisation, 2888 um2 of cells), then OpenSTA on the routed design with its extracted parasitics at ss 100 C 1.60 V and ff -40 C 1.95 V with 5 % early and late derates | Setup slack 13.09 ns (slow) and 15.05 ns (fast), hold slack 0.48 ns (slow) and 0.11 ns (fast), 0 routing violations |
 
-The planted fault `first_address_reload` (`tests/faults/`) loads the first address on every undefined row, and `seq_bench` reports 8 failures with it against the stand-in.
+The planted fault `first_address_reload` loads the first address on every undefined row, and `seq_bench` reports 8 failures with it against the column model and against the stand-in. In a trial with the range B wait cut to 2 cycles (40 ns), the column model at tt flagged two more rows as undefined in one pattern and the testbench reported 2 failures. At 3 cycles it reported none, so at tt the testbench catches only reads far shorter than the least wait.
