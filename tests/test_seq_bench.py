@@ -57,3 +57,9 @@ def test_bench_without_model_fails(tmp_path):
     result = bench("--model", "tests/cases/no_such_model/*.sv", "--params", "tests/cases/column_standin.params",
                    work=tmp_path)
     assert result.returncode != 0
+
+
+def test_reset_test_counts_unknown_bits(tmp_path):
+    sources = [ROOT / "tests/cases/sequencer_unknown_outputs.sv", ROOT / "benches/seq_reset.sv"]
+    text = icarus.simulate(sources, tmp_path, "unknown", "seq_reset")
+    assert icarus.figure(text, "unknown_outputs") == 12
