@@ -50,7 +50,7 @@ read: build
 	@grep '^\* row' build/signoff/rapwin.sim.read_b/spec/read_b/tt/post.log
 
 # sequencer testbench, reset test and OpenROAD flow, each run once through signoff
-seq: cell
+seq: build
 	signoff sim signoff/rapwin.toml seq_bench --corner tt
 	signoff sim signoff/rapwin.toml seq_reset --corner tt
 	signoff sim signoff/rapwin.toml seq_flow --corner tt
