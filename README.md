@@ -88,7 +88,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `spice/` | readpath and column, with the decoder, write control and clock generator in sky130_fd_sc_hd cells |
 | `cells/` | The bench cell, a Verilog-A filamentary valence-change device |
 | `benches/` | ngspice decks, one for each bench of `signoff/rapwin.toml`, the read-out script of the pattern read, and the sequencer's Icarus testbench and reset test with their scripts |
-| `rtl/` | The sequencer, described in `doc/sequencer.md` |
+| `rtl/` | The sequencer, described in `doc/datasheet.md` |
 | `flow/` | The sequencer's OpenROAD flow script, its `config.mk` and its constraints |
 | `signoff/` | The column's configuration, the drawn blocks' configurations, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs |
