@@ -81,6 +81,22 @@ Every figure of the specification's rows, at every corner, stands in the generat
 
 SUMMARY
 
+## Bitline and source line faults
+
+A bridge or short on bl or sl was swept on the column model from 10 GOhm down to 1 Ohm at -40, 25 and 100 C (`make defects`, recorded with its generator in defects/results.md and defects/sweep.png). The model's parameters come from block runs at the typical process and 1.8 V at each temperature. At each point the model reads an LRS row of 5 kOhm and an HRS row of 400 kOhm in both orders. The largest resistance at which a read is flagged undefined, and the largest at which a read returns the wrong value without a flag, were the same at all three temperatures except sl to vdd at 100 C:
+
+| Fault | Range A flagged | Range A wrong | Range B flagged | Range B wrong |
+|---|---|---|---|---|
+| bl to vss | 56.2 kOhm | 10 kOhm | 316 kOhm | 56.2 kOhm |
+| bl to sl | 56.2 kOhm | 10 kOhm | 316 kOhm | 56.2 kOhm |
+| bl to vdd | 56.2 kOhm | 31.6 kOhm | never | 178 kOhm |
+| sl to vdd | 316 Ohm (never at 100 C) | 178 Ohm (316 Ohm at 100 C) | 316 Ohm (never at 100 C) | 178 Ohm (316 Ohm at 100 C) |
+| sl to vss | never | never | never | never |
+
+A bridge to vss or to sl adds current to the cell's, so HRS reads are flagged first and turn to 1 only at lower resistance. sl is held by the write driver's pull-down of 30 to 44 Ohm, so a bridge from sl to vdd matters only below a few hundred ohms, and a short from sl to vss does nothing. A bridge from bl to vdd takes current away from the clamp's follower, which can only source current.
+
+Eight points at each temperature were read on the transistors (the boundary slice with the bridge resistor added). Seventeen of 24 agree with the model. The transistors read LRS rows as 0, without a flag, with a 562 kOhm bridge from bl to vdd, where the model reads every row right down to about 56 kOhm. Once the bridge current exceeds the cell current and the bleed, bl rises, the clamp's loop saturates and does not recover within the read, and the model does not carry that recovery. The undefined flag does not cover such a bridge, so a bitline leaking to vdd through some 0.5 MOhm or less can return wrong data silently.
+
 ## Sequencer
 
 The sequencer (`rtl/sequencer.sv`) reads all 16 rows of one column in a single scan and reports the read bits, the number of undefined cells and the first row that read undefined. It runs from one 20 ns clock (`clk`), holds `ren` high for the whole scan and drives the column's clock as one strobe at the end of each read. The column discharges and presets its load on every rising clock edge, so a free-running column clock would cut every read short.
@@ -144,6 +160,14 @@ The wait of the scan's range is read when the scan starts and again at every str
 | `seq_flow` | Stock OpenROAD flow on sky130hd (synthesis to route, 30 % core utilisation, 2888 um2 of cells), then OpenSTA on the routed design with its extracted parasitics at ss 100 C 1.60 V and ff -40 C 1.95 V with 5 % early and late derates | Setup slack 13.09 ns (slow) and 15.05 ns (fast), hold slack 0.48 ns (slow) and 0.11 ns (fast), 0 routing violations |
 
 The planted fault `first_address_reload` loads the first address on every undefined row, and `seq_bench` reports 8 failures with it against the column model and against the stand-in. In a trial with the range B wait cut to 2 cycles (40 ns), the column model at tt flagged two more rows as undefined in one pattern and the testbench reported 2 failures. At 3 cycles it reported none, so at tt the testbench catches only reads far shorter than the least wait.
+
+## Layout
+
+The clamp, the mirror and the window comparator are drawn by one Magic script each (layout/), built by `make layouts`, and each passes DRC with no errors and matches its schematic in netgen LVS in its own configuration (signoff/clamp.toml, signoff/mirror.toml, signoff/comparator.toml). The mirror units form a common-centroid row with dummies at both ends, and each preamplifier pair of the comparator is interdigitated in common centroid. The reference string, write driver, access devices and logic are not drawn.
+
+| Clamp | Mirror | Window comparator |
+|---|---|---|
+| ![clamp](pictures/clamp_layout.png) | ![mirror](pictures/mirror_layout.png) | ![comparator](pictures/comparator_layout.png) |
 
 ## Limits of use
 
