@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
-SOURCES = ["cell_array.sv", "clamp.sv", "mirror.sv", "load.sv", "refstring.sv", "comparator.sv", "column_model.sv"]
+SOURCES = ["cell_array.sv", "lag.sv", "clamp.sv", "mirror.sv", "load.sv", "refstring.sv", "comparator.sv", "column_model.sv"]
 BOUNDARIES = ["a_low", "a_high", "b_low", "b_high"]
 
 # reference current of the boundary slice, and the cells at which the blocks are characterized (range A ohms):
@@ -163,20 +163,72 @@ def crossing(times, values, level, after, rising=True):
     raise BenchError(f"no crossing of {level} after {after}")
 
 
-def elmore(times, values, start, stop):
-    """Delay of a step response: the area of its missing part over the step, from start to stop."""
+def two_lags(times, values, start, stop, period, final=None, blank=None):
+    """A step response as a fast lag and, for the share `weight`, a slow lag after it: (fast, slow, weight).
+
+    The slow lag is the exponential tail through the deficit at 0.2 and 0.6 of a read period after the step;
+    the fast lag and the weight then give the tail's amplitude and the step's area. Until `blank` the response
+    is taken as a straight line, because the load's reset and preset put spikes on the leg current."""
     before = at(times, values, start - 0.2e-9)
-    final = at(times, values, stop)
-    if abs(final - before) < 1e-15:
+    if final is None:
+        final = at(times, values, stop)
+    step = final - before
+    if abs(step) < 1e-15:
         raise BenchError("step response without a step")
+
+    def deficit(when):
+        if blank is not None and when < blank:
+            return 1 + (deficit(blank) - 1) * (when - start) / (blank - start)
+        return (final - at(times, values, when)) / step
+
     area = 0.0
     for k in range(1, len(times)):
         if times[k] <= start or times[k - 1] >= stop:
             continue
         left, right = max(times[k - 1], start), min(times[k], stop)
-        middle = (at(times, values, left) + at(times, values, right)) / 2
-        area += (final - middle) / (final - before) * (right - left)
-    return area
+        area += (deficit(left) + deficit(right)) / 2 * (right - left)
+    area = max(area, 0.0)
+
+    early, late = start + 0.2 * period, start + 0.6 * period
+    if late >= stop:
+        raise BenchError("step response shorter than its tail window")
+    first, second = deficit(early), deficit(late)
+    if not first > second > 0:
+        return area, 0.0, 0.0
+    slow = (late - early) / math.log(first / second)
+    amplitude = first * math.exp((early - start) / slow)
+
+    # deficit = (1 - w) e^(-t/fast) + w (slow e^(-t/slow) - fast e^(-t/fast)) / (slow - fast):
+    # area = fast + w slow, and the tail's amplitude is w slow / (slow - fast)
+    if abs(amplitude - 1) > 1e-6:
+        fast = (area - amplitude * slow) / (1 - amplitude)
+    else:
+        fast = 0.0
+    if 0 <= fast < slow:
+        weight = amplitude * (slow - fast) / slow
+    else:
+        weight = amplitude
+    weight = min(max(weight, 0.0), 1.0)
+    fast = max(area - weight * slow, 0.0)
+    return fast, slow, weight
+
+
+def load_pole(times, voltage, leg, r_load, start, stop):
+    """R_L C of the load node from its own equation, C dV/dt = i_leg - V / R_L, integrated from start to stop
+    with the measured leg current."""
+    rise = at(times, voltage, stop) - at(times, voltage, start)
+    if rise <= 0:
+        raise BenchError(f"load does not rise between {start:.4g} and {stop:.4g} s")
+    area = 0.0
+    for k in range(1, len(times)):
+        if times[k] <= start or times[k - 1] >= stop:
+            continue
+        left, right = max(times[k - 1], start), min(times[k], stop)
+        excess = [at(times, leg, when) * r_load - at(times, voltage, when) for when in (left, right)]
+        area += (excess[0] + excess[1]) / 2 * (right - left)
+    if area <= 0:
+        raise BenchError("load pole not positive")
+    return area / rise
 
 
 # blocks
@@ -247,7 +299,8 @@ alter rprev = {previous * scale}
 alter rcell = {math.sqrt(cell[0] * cell[1]) * scale}
 op
 let {name}_prior_leg = i(vleg)
-print {name}_prior_leg
+let {name}_prior_fd = -i(vfd)
+print {name}_prior_leg {name}_prior_fd
 tran 0.1n {3 * period}n
 wrdata {name}_{range_b}.txt i(vfd) i(vleg) v(bl) i(vs1)
 """
@@ -273,14 +326,11 @@ wrdata {name}_{range_b}.txt i(vfd) i(vleg) v(bl) i(vs1)
     for name in ("fall", "rise"):
         rows = wave(corner.folder / f"{name}_{range_b}.txt")
         times, fd = column(rows, 0)
-        _, leg = column(rows, 1)
-        stop = 3 * period * 1e-9
-        clamp_tau = elmore(times, fd, 5.1e-9, stop)
-        leg_tau = elmore(times, leg, 5.1e-9, stop)
-        result[f"clamp_tau_{name}"] = max(clamp_tau, 0.0)
-        result[f"mirror_tau_{name}"] = max(leg_tau - clamp_tau, 0.0)
-    result["prior_leg_fall"] = found["fall_prior_leg"]
-    result["prior_leg_rise"] = found["rise_prior_leg"]
+        fast, slow, weight = two_lags(times, fd, 5.1e-9, 3 * period * 1e-9, period * 1e-9)
+        result[f"clamp_fast_{name}"] = fast
+        result[f"clamp_slow_{name}"] = slow
+        result[f"clamp_weight_{name}"] = weight
+        result[f"prior_fd_{name}"] = found[f"{name}_prior_fd"]
     return result
 
 
@@ -291,10 +341,10 @@ def load(corner, range_b, front, taps, timing):
     wire_load = column_text(r"^cwload .*$").replace("vss", "0")
     wire_fd = column_text(r"^cwfd .*$").replace("vss", "0")
     runs = {}
-    # the mirror input stays at the new row's current so that the load alone settles; an ideal source on the
-    # load gives the previous row's leg current until the row change
+    # an ideal source steps the mirror input from the previous row's current to the new one at the row change,
+    # so that the mirror leaves the previous row's state as in the column and the clamp stays out
     for name, index in (("fall", "low"), ("rise", "high")):
-        extra = front[f"prior_leg_{name}"] - front[f"leg_{index}"]
+        prior, new = front[f"prior_fd_{name}"], front[f"fd_{index}"]
         body = supplies(range_b) + clockgen + f"""
 .param t0={t0}n tper={period}n
 xdren ren_i 0 0 vdd vdd ren sky130_fd_sc_hd__buf_2
@@ -308,8 +358,7 @@ vsense leg load 0
 xwindow vdd 0 load vlo vhi cclk vbp lo hi comparator
 {wire_load}
 {wire_fd}
-ifd fd 0 {front[f'fd_{index}']}
-iprior 0 load pwl(0 {extra} {{t0+tper+1n}} {extra} {{t0+tper+1.1n}} 0)
+ifd fd 0 pwl(0 {prior} {{t0+tper+1n}} {prior} {{t0+tper+1.1n}} {new})
 .control
 set num_threads=1
 tran 0.05n {t0 + 2 * period + 8}n
@@ -338,6 +387,12 @@ wrdata load_{name}_{range_b}.txt v(load) v(clk_i) v(cclk) v(pre) v(rst) v(ren) v
         next_cclk = crossing(times, cclk, half, next_edge - 1e-9)
         priors.append(at(times, voltage, rst_on))
         starts.append(at(times, voltage, pre_off))
+        _, leg = column(rows, 8)
+        change = edge + 1.05e-9
+        fast, slow, weight = two_lags(times, leg, change, next_cclk, period * 1e-9, front[f"leg_{index}"], pre_off)
+        result[f"mirror_fast_{name}"] = fast
+        result[f"mirror_slow_{name}"] = slow
+        result[f"mirror_weight_{name}"] = weight
         if name == "rise":
             result["cclk_delay"] = next_cclk - next_edge
             result["dclk_delay"] = crossing(times, dclk, half, next_edge) - next_edge
@@ -345,12 +400,7 @@ wrdata load_{name}_{range_b}.txt v(load) v(clk_i) v(cclk) v(pre) v(rst) v(ren) v
             result["pre_end_delay"] = pre_off - edge
             result["ren_pre_end_delay"] = crossing(times, pre, half, crossing(times, pre, half, ren_edge), rising=False) - ren_edge
             result["ren_start"] = at(times, voltage, ren_edge + result["ren_pre_end_delay"])
-            _, leg = column(rows, 8)
-            target = at(times, leg, next_cclk) * taps["r_load"]
-            begin, end = starts[-1], at(times, voltage, next_cclk)
-            if not (begin < end < target):
-                raise BenchError(f"load does not settle toward {target:.4g} V: {begin:.4g} to {end:.4g} V")
-            result["tau"] = (next_cclk - pre_off) / math.log((target - begin) / (target - end))
+            result["tau"] = load_pole(times, voltage, leg, taps["r_load"], pre_off, next_cclk)
     # the preset leaves part of the load's earlier voltage: start = base + share * earlier
     share = (starts[0] - starts[1]) / (priors[0] - priors[1])
     result["preset_share"] = share
@@ -446,10 +496,13 @@ def parameters(corner):
     values.update(comparator(corner, taps))
     for range_b, suffix in ((0, "a"), (1, "b")):
         front = frontend(corner, range_b, taps, timing[range_b][1])
-        for name in ("bl_zero", "bl_slope", "series", "ratio_low", "leg_offset_low", "ratio_high", "leg_offset_high",
-                     "clamp_tau_fall", "clamp_tau_rise", "mirror_tau_fall", "mirror_tau_rise"):
+        for name in ("bl_zero", "bl_slope", "series", "ratio_low", "leg_offset_low", "ratio_high", "leg_offset_high"):
             values[f"{name}_{suffix}"] = front[name]
         settle = load(corner, range_b, front, taps, timing[range_b])
+        for block, source in (("clamp", front), ("mirror", settle)):
+            for direction in ("rise", "fall"):
+                for part in ("fast", "slow", "weight"):
+                    values[f"{block}_{part}_{direction}_{suffix}"] = source[f"{block}_{part}_{direction}"]
         for name in ("tau", "preset_share", "preset_base"):
             values[f"load_{name}_{suffix}"] = settle[name]
         if range_b == 0:

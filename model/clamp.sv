@@ -2,15 +2,19 @@
 
 // bl held at bl_zero + bl_slope * i; the cell current is bl over the cell and the series drop of
 // the access device and the source line driver; the follower current that reaches the mirror recovers
-// from the previous row with tau_rise or tau_fall
+// from the previous row through a fast lag and a slow tail
 module clamp (
   input logic enable,
   input real r_cell,
   input real bl_zero,
   input real bl_slope,
   input real series,
-  input real tau_rise,
-  input real tau_fall,
+  input real fast_rise,
+  input real slow_rise,
+  input real weight_rise,
+  input real fast_fall,
+  input real slow_fall,
+  input real weight_fall,
   input real bridge_bl_vdd,
   input real bridge_bl_vss,
   input real bridge_bl_sl,
@@ -19,11 +23,7 @@ module clamp (
   output real i_follower,
   output real v_bl
 );
-  localparam real STEP = 0.05;
   real target;
-  real tau;
-
-  initial i_follower = 0.0;
 
   // bridges on bl add to the load the follower sees: to vss and to sl conduct like the cell,
   // one to vdd takes current away from the follower
@@ -40,9 +40,6 @@ module clamp (
     if (target < 0.0) target = 0.0;
   end
 
-  always #(STEP) begin
-    tau = (target > i_follower) ? tau_rise : tau_fall;
-    if (tau <= STEP) i_follower = target;
-    else i_follower = i_follower + (target - i_follower) * (1.0 - $exp(-STEP / tau));
-  end
+  lag settling (.target(target), .fast_rise(fast_rise), .slow_rise(slow_rise), .weight_rise(weight_rise),
+    .fast_fall(fast_fall), .slow_fall(slow_fall), .weight_fall(weight_fall), .value(i_follower));
 endmodule

@@ -10,7 +10,7 @@ module column_model (
   output logic dout,
   output logic uflag
 );
-  localparam int COUNT = 42;
+  localparam int COUNT = 58;
   real values [0:COUNT-1];
   bit found [0:COUNT-1];
   logic loaded = 1'b0;
@@ -25,10 +25,12 @@ module column_model (
   string names [0:COUNT-1] = '{"vdd", "v_lo", "v_hi", "v_pre", "r_load", "offset_lo", "offset_hi", "delay_lo", "delay_hi",
     "cclk_delay", "dclk_delay", "rst_delay", "pre_end_delay", "ren_pre_end_delay",
     "bl_zero_a", "bl_slope_a", "series_a", "ratio_low_a", "leg_offset_low_a", "ratio_high_a", "leg_offset_high_a",
-    "clamp_tau_fall_a", "clamp_tau_rise_a", "mirror_tau_fall_a", "mirror_tau_rise_a",
+    "clamp_fast_rise_a", "clamp_slow_rise_a", "clamp_weight_rise_a", "clamp_fast_fall_a", "clamp_slow_fall_a", "clamp_weight_fall_a",
+    "mirror_fast_rise_a", "mirror_slow_rise_a", "mirror_weight_rise_a", "mirror_fast_fall_a", "mirror_slow_fall_a", "mirror_weight_fall_a",
     "load_tau_a", "load_preset_share_a", "load_preset_base_a",
     "bl_zero_b", "bl_slope_b", "series_b", "ratio_low_b", "leg_offset_low_b", "ratio_high_b", "leg_offset_high_b",
-    "clamp_tau_fall_b", "clamp_tau_rise_b", "mirror_tau_fall_b", "mirror_tau_rise_b",
+    "clamp_fast_rise_b", "clamp_slow_rise_b", "clamp_weight_rise_b", "clamp_fast_fall_b", "clamp_slow_fall_b", "clamp_weight_fall_b",
+    "mirror_fast_rise_b", "mirror_slow_rise_b", "mirror_weight_rise_b", "mirror_fast_fall_b", "mirror_slow_fall_b", "mirror_weight_fall_b",
     "load_tau_b", "load_preset_share_b", "load_preset_base_b"};
 
   // parameter file: one "name value" a line, # starts a comment line
@@ -87,8 +89,10 @@ module column_model (
   endfunction
 
   // parameters of the selected range, in the model's units (ns for times)
-  real bl_zero, bl_slope, series, clamp_rise, clamp_fall;
-  real ratio_low, offset_low, ratio_high, offset_high, mirror_rise, mirror_fall;
+  real bl_zero, bl_slope, series;
+  real clamp_fast_rise, clamp_slow_rise, clamp_weight_rise, clamp_fast_fall, clamp_slow_fall, clamp_weight_fall;
+  real ratio_low, offset_low, ratio_high, offset_high;
+  real mirror_fast_rise, mirror_slow_rise, mirror_weight_rise, mirror_fast_fall, mirror_slow_fall, mirror_weight_fall;
   real load_tau, preset_base, preset_share;
   real v_lo_measured, v_hi_measured, r_load, vdd;
   real offset_lo, offset_hi, delay_lo, delay_hi;
@@ -102,14 +106,22 @@ module column_model (
       bl_zero = pick("bl_zero");
       bl_slope = pick("bl_slope");
       series = pick("series");
-      clamp_rise = pick("clamp_tau_rise") * 1e9;
-      clamp_fall = pick("clamp_tau_fall") * 1e9;
+      clamp_fast_rise = pick("clamp_fast_rise") * 1e9;
+      clamp_slow_rise = pick("clamp_slow_rise") * 1e9;
+      clamp_weight_rise = pick("clamp_weight_rise");
+      clamp_fast_fall = pick("clamp_fast_fall") * 1e9;
+      clamp_slow_fall = pick("clamp_slow_fall") * 1e9;
+      clamp_weight_fall = pick("clamp_weight_fall");
       ratio_low = pick("ratio_low");
       offset_low = pick("leg_offset_low");
       ratio_high = pick("ratio_high");
       offset_high = pick("leg_offset_high");
-      mirror_rise = pick("mirror_tau_rise") * 1e9;
-      mirror_fall = pick("mirror_tau_fall") * 1e9;
+      mirror_fast_rise = pick("mirror_fast_rise") * 1e9;
+      mirror_slow_rise = pick("mirror_slow_rise") * 1e9;
+      mirror_weight_rise = pick("mirror_weight_rise");
+      mirror_fast_fall = pick("mirror_fast_fall") * 1e9;
+      mirror_slow_fall = pick("mirror_slow_fall") * 1e9;
+      mirror_weight_fall = pick("mirror_weight_fall");
       load_tau = pick("load_tau") * 1e9;
       preset_base = pick("load_preset_base");
       preset_share = pick("load_preset_share");
@@ -147,12 +159,14 @@ module column_model (
   cell_array cells (.we(we), .wd(wd), .range_b(range_b), .addr(addr), .r_selected(r_selected));
 
   clamp bitline (.enable(read_on), .r_cell(r_selected), .bl_zero(bl_zero), .bl_slope(bl_slope), .series(series_total),
-    .tau_rise(clamp_rise), .tau_fall(clamp_fall), .bridge_bl_vdd(bridge_bl_vdd), .bridge_bl_vss(bridge_bl_vss),
+    .fast_rise(clamp_fast_rise), .slow_rise(clamp_slow_rise), .weight_rise(clamp_weight_rise),
+    .fast_fall(clamp_fast_fall), .slow_fall(clamp_slow_fall), .weight_fall(clamp_weight_fall), .bridge_bl_vdd(bridge_bl_vdd), .bridge_bl_vss(bridge_bl_vss),
     .bridge_bl_sl(bridge_bl_sl), .vdd(vdd), .i_cell(i_cell), .i_follower(i_follower), .v_bl(v_bl));
 
   mirror legs (.i_in(i_follower), .v_load(v_load), .v_lo(v_lo), .v_hi(v_hi), .ratio_low(ratio_low),
-    .offset_low(offset_low), .ratio_high(ratio_high), .offset_high(offset_high), .tau_rise(mirror_rise),
-    .tau_fall(mirror_fall), .i_leg(i_leg));
+    .offset_low(offset_low), .ratio_high(ratio_high), .offset_high(offset_high),
+    .fast_rise(mirror_fast_rise), .slow_rise(mirror_slow_rise), .weight_rise(mirror_weight_rise),
+    .fast_fall(mirror_fast_fall), .slow_fall(mirror_slow_fall), .weight_fall(mirror_weight_fall), .i_leg(i_leg));
 
   load node (.i_leg(i_leg), .r_load(r_load), .tau(load_tau), .preset_base(preset_base), .preset_share(preset_share),
     .preset(preset), .v_load(v_load));

@@ -11,16 +11,16 @@ module mirror (
   input real offset_low,
   input real ratio_high,
   input real offset_high,
-  input real tau_rise,
-  input real tau_fall,
+  input real fast_rise,
+  input real slow_rise,
+  input real weight_rise,
+  input real fast_fall,
+  input real slow_fall,
+  input real weight_fall,
   output real i_leg
 );
-  localparam real STEP = 0.05;
   real share;
   real target;
-  real tau;
-
-  initial i_leg = 0.0;
 
   always @* begin
     share = (v_hi > v_lo) ? (v_load - v_lo) / (v_hi - v_lo) : 0.0;
@@ -30,9 +30,6 @@ module mirror (
     if (target < 0.0) target = 0.0;
   end
 
-  always #(STEP) begin
-    tau = (target > i_leg) ? tau_rise : tau_fall;
-    if (tau <= STEP) i_leg = target;
-    else i_leg = i_leg + (target - i_leg) * (1.0 - $exp(-STEP / tau));
-  end
+  lag settling (.target(target), .fast_rise(fast_rise), .slow_rise(slow_rise), .weight_rise(weight_rise),
+    .fast_fall(fast_fall), .slow_fall(slow_fall), .weight_fall(weight_fall), .value(i_leg));
 endmodule

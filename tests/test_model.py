@@ -1,3 +1,4 @@
+import math
 import subprocess
 from pathlib import Path
 
@@ -59,3 +60,67 @@ def test_worst_error_is_picked_in_either_order():
 def test_worst_error_needs_every_boundary():
     with pytest.raises(model.BenchError):
         model.worst_error({"a_low": 3.0}, {"a_low": 3.0})
+
+
+def test_slow_mirror_tail_raises_the_high_boundary(tmp_path):
+    # the leg follows 20 ns alone for the 49.3 ns from the row change to cclk: 0.2 I (1 - e^-2.465) = 2.52 uA,
+    # less the 0.04 uA that the HRS row leaves
+    text = (CASES / "model_ideal.params").read_text()
+    text = text.replace("mirror_slow_rise_a 0\n", "mirror_slow_rise_a 20e-9\n").replace(
+        "mirror_weight_rise_a 0\n", "mirror_weight_rise_a 1\n")
+    slow = tmp_path / "slow.params"
+    slow.write_text(text)
+    ran = search(tmp_path, slow)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    found = model.figures(ran.stdout)
+    assert found["model_a_high_ua"] == pytest.approx(13.75, rel=0.02)
+    assert found["model_a_low_ua"] == pytest.approx(2.8, rel=0.01)
+
+
+def step_response(fast, slow, weight, delay=5e-9):
+    times = [k * 0.1e-9 for k in range(3001)]
+    values = []
+    for when in times:
+        age = when - delay
+        if age < 0:
+            values.append(0.0)
+            continue
+        tail = (slow * math.exp(-age / slow) - fast * math.exp(-age / fast)) / (slow - fast)
+        values.append(2e-6 * (1 - (1 - weight) * math.exp(-age / fast) - weight * tail))
+    return times, values
+
+
+@pytest.mark.parametrize("fast, slow, weight", [(2e-9, 20e-9, 0.3), (3e-9, 30e-9, 0.5)])
+def test_two_lags_recovers_a_known_response(fast, slow, weight):
+    times, values = step_response(fast, slow, weight)
+    found = model.two_lags(times, values, 5e-9, 300e-9, 50e-9)
+    assert found[0] == pytest.approx(fast, rel=0.15)
+    assert found[1] == pytest.approx(slow, rel=0.1)
+    assert found[2] == pytest.approx(weight, rel=0.1)
+
+
+def test_two_lags_of_a_falling_step_match_the_rising_one():
+    times, values = step_response(2e-9, 20e-9, 0.3)
+    rising = model.two_lags(times, values, 5e-9, 300e-9, 50e-9)
+    falling = model.two_lags(times, [3e-6 - value for value in values], 5e-9, 300e-9, 50e-9)
+    assert falling == pytest.approx(rising, rel=1e-6)
+
+
+def test_two_lags_refuses_a_flat_wave():
+    times = [k * 1e-9 for k in range(301)]
+    with pytest.raises(model.BenchError):
+        model.two_lags(times, [1e-6] * len(times), 5e-9, 300e-9, 50e-9)
+
+
+def test_load_pole_of_a_known_node():
+    # 2 uA steps into 144 kOhm with a 12 ns pole
+    times = [k * 0.05e-9 for k in range(2001)]
+    leg = [2e-6] * len(times)
+    voltage = [0.05 + (0.288 - 0.05) * (1 - math.exp(-when / 12e-9)) for when in times]
+    assert model.load_pole(times, voltage, leg, 144e3, 1e-9, 50e-9) == pytest.approx(12e-9, rel=0.02)
+
+
+def test_load_pole_refuses_a_load_that_does_not_rise():
+    times = [k * 0.05e-9 for k in range(2001)]
+    with pytest.raises(model.BenchError):
+        model.load_pole(times, [0.1] * len(times), [2e-6] * len(times), 144e3, 1e-9, 50e-9)
