@@ -370,7 +370,7 @@ wrdata load_{name}_{range_b}.txt v(load) v(clk_i) v(cclk) v(pre) v(rst) v(ren) v
     half = corner.vdd / 2
     result = {}
     starts, priors = [], []
-    for name in ("fall", "rise"):
+    for name, index in (("fall", "low"), ("rise", "high")):
         rows = runs[name]
         times, voltage = column(rows, 0)
         _, clk = column(rows, 1)
