@@ -420,8 +420,7 @@ vlo_in low_src 0 {taps['v_lo']}
 vhi_in high_src 0 {taps['v_hi']}
 vlo_step low_in low_src pwl(0 -10m 20n -10m 20.1n 0)
 vhi_step high_in high_src pwl(0 -10m 20n -10m 20.1n 0)
-ibias vbp 0 {IREF}
-xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref vdd 0 iref vbp vbnb ref_load ref_lo ref_hi 0 0 nobias refstring
 vclock clock_in 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n 20n)
 xbuffer clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xlow vdd 0 low_in vlo vhi_far clk vbp lo hi_unused comparator
