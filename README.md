@@ -75,6 +75,8 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make layouts` | Draws the clamp, mirror and comparator with their Magic scripts into `build/layout/` |
 | `make pictures` | Writes the layout pictures in `doc/pictures/` from the built layouts |
 | `make crossings` | Runs the shortest bench of each block at the corner crossings, outside CI |
+| `make defects` | Sweeps bridges and shorts on bl and sl on the column model at -40, 25 and 100 C, reads a few points on the transistors, and writes `defects/results.md` and `defects/sweep.png`, outside CI |
+| `make datasheet RUN="..."` | Writes the datasheet's generated tables (`doc/figures.md`) and plots from the reports of the last `make check`, and reruns one typical read for its waveform plot; needs matplotlib |
 
 `.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision bc1247e on 8 cores took 37 minutes (2205 s), against an aim of 30. The 200 boundary samples (about 35 s each) take half of the simulation time, the ten pattern reads 5 to 7 minutes each, the ten power-up runs 2 to 4 minutes and the read-time searches at ss 5 to 6.5 minutes. The tests take half a minute on 8 workers.
 
@@ -87,9 +89,11 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `crossings/` | The crossing-corner configuration and its recorded results |
 | `spice/` | readpath and column, with the decoder, write control and clock generator in sky130_fd_sc_hd cells |
 | `cells/` | The bench cell, a Verilog-A filamentary valence-change device |
-| `benches/` | ngspice decks, one for each bench of `signoff/rapwin.toml`, the read-out script of the pattern read, and the sequencer's Icarus testbench and reset test with their scripts |
+| `benches/` | ngspice decks, one for each bench of `signoff/rapwin.toml`, the read-out script of the pattern read, the model bench's script, and the sequencer's Icarus testbench and reset test with their scripts |
+| `model/` | The real-number SystemVerilog column model, one module a block, and its boundary search |
 | `rtl/` | The sequencer, described in `doc/datasheet.md` |
 | `flow/` | The sequencer's OpenROAD flow script, its `config.mk` and its constraints |
+| `defects/` | The defect sweep's configuration, model testbench and scripts, and its recorded results |
 | `signoff/` | The column's configuration, the drawn blocks' configurations, the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds their inputs |
-| `doc/` | Design review table, design failure notes, the sequencer's reference, layout pictures and their generator |
+| `doc/` | The datasheet with its generated tables and plots, design review table, design failure notes, layout pictures, and the generators of all of these |
