@@ -23,7 +23,7 @@ The clamp, the mirror and the window comparator are drawn in Magic by one script
 
 ## Results
 
-Each figure names its run and whether it came from the schematic or an extracted layout. "CI of bc1247e" is the `signoff run` of `.ci/run` on a clean clone of revision bc1247e, whose circuits and benches are those of this revision (later commits change only text and pending reasons). The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic, because the extracted comparator's latch is still too slow in the column (see `signoff/pending`). The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`, and rows that miss stand in `signoff/pending` with their reasons and attempts.
+Each figure names its run and whether it came from the schematic or an extracted layout. "CI of bc1247e" is the `signoff run` of `.ci/run` on a clean clone of revision bc1247e, whose circuits and benches are those of this revision (later commits change only text and pending reasons). The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic, because the extracted comparator's preamplifiers and latches are still too slow in the column (see `signoff/pending`). The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`, and rows that miss stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Result (schematic, with the extracted clamp and mirror) | Run |
 |---|---|---|---|

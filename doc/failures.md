@@ -112,3 +112,27 @@ The bleed units on bl work at 0.2 V and carry about 4 % less than copies at abou
 The same command on 7b33d4c gave 3.24 mV at ff, and 0.136 mV and 4.48 ns at ss. At the crossings the kick came to 0.50 mV at ff_hot_low_supply and 1.42 mV at ff_rc_high, where the high passives lift the steered output further (3.60 mV before). delay_ns at ss comes from the first edge, where the load and the low tap differ by less than 1 uV and the latch resolves from that residue. In scratch runs that printed each decision at ss, that edge went from 4.43 ns at 0.69 uV to 4.54 ns at 0.21 uV, while none of the checked decisions (1.7 to 2.7 mV) grew by more than 0.01 ns.
 
 **The offset row missed after the decoupling was drawn.** The four capacitors sit in the preamplifier row, and the drawn comparator stays DRC clean and LVS matched. `signoff run signoff/comparator.toml` on 3e5d9de gave comparator_offset from -10.52 to +10.29 mV (3 sigma of 20 samples at tt) against 8 mV, where 7b33d4c gave -7.76 to +7.42 mV. With `--seed 2` the extracted comparator of 3e5d9de gave -9.84 to +10.29 mV and that of 7b33d4c -4.99 to +5.67 mV. The extracted capacitance of pre, lat, arm, q, load and vlo is the same in both revisions to the attofarad, and only the cascode sources (5 fF more) and tail_l (2.5 fF more) changed. The capacitors themselves do not move the offset. The first four samples of the 3e5d9de run, repeated with the capacitor gates tied to vdd and every draw kept, gave the same offsets within one bisection step, and six schematic samples of both revisions, where the new devices come last, agreed within 0.2 mV. The extracted netlist lists its devices in an order that the new devices change, so each sample draws different mismatch for the pairs and latches, but two draws that are both wider than before make chance alone unlikely, and the cause is not found yet.
+
+**The extracted comparator still slows the column.** With the comparator's `layout` key added to `signoff/rapwin.toml`, `signoff sim` of f25ead7, whose comparator carries the cascode-source capacitors, gave the figures below. The schematic column is the clean-clone run of bc1247e and the schematic comparator the run of 3e5d9de above.
+
+| Bench | Corner | Extracted comparator | Schematic comparator |
+|---|---|---|---|
+| comparator | tt | 2 wrong decisions, kick 0.45 mV | 0, 0.06 mV |
+| comparator | ss | 2 wrong decisions, kick 0.50 mV, delay_ns 5.92 | 0, 0.09 mV, 4.59 |
+| comparator | fs | 3 wrong decisions, kick 0.64 mV | 0, 0.67 mV |
+| comparator | ff | 1 wrong decision, kick 1.09 mV | 0, 0.89 mV |
+| comparator | sf | 1 wrong decision, kick 0.54 mV | 0, 0.05 mV |
+| readtime_a | ss | 85 ns, 43 ns for the written states | 37 ns, 25 ns |
+| read_b | ss and fs | 0 wrong rows | 0 |
+
+The wrong decisions come on the second edge after the load moved from V_lo to 2 mV over V_hi (1.0 to 1.2 mV at the edge), and on the first or second edge after the 1.1 V input (0.55 to 1.56 mV). At ff the kick also misses. Scratch runs at ss with saved nodes show two slow parts. Each preamp output carries 26 fF of wiring, 9.3 fF of it to the other output of its pair, where the two run on neighbouring tracks and trunks, and it settles through its load with a time constant near 17 ns. After saturation the preamp therefore lags its input for some 50 ns. On the failing edge the high preamp's outputs differed by 0.19 mV for 1.20 mV at its input, against 8.7 mV for 1.75 mV on the schematic. The latch nodes carry 6.7 fF of wiring. A 14 mV preamp output opens them to half the supply in 3.2 ns, against 1.9 ns on the schematic and 2.2 ns with the latch-node wiring taken out of the netlist, and lo follows at 4.1 ns against 2.2 ns. In the column at ss, dclk comes 4.15 ns after cclk and the read-time slice holds clk high for 5 ns. The preamps' common mode there is 0.44 V (0.33 V in the comparator bench), which leaves the latch's input pfets near their threshold at -40 C. In the worst read-time case, the 50 kOhm cell read from idle, the load sits at 12 mV during the idle time and saturates the low preamp. At the edge 43 ns after ren the load stood 9 mV above V_lo, but the low preamp's output was still -20 mV, against +63 mV with the schematic comparator. Taking the pair coupling out of the netlist brought it to +1 mV, and taking out all of the output wiring to +36 mV.
+
+Three changes were tried on the extracted netlist in scratch runs, each on top of the one before. The read times come from signoff's readtime_a deck at ss with the edited netlist.
+
+| Change | Comparator bench | readtime_a at ss |
+|---|---|---|
+| Load resistors at half length (L=66.5) and tail devices at W=12, which keeps the preamp's common mode | 0 wrong at ss and fs, kick 0.54 and 0.59 mV, gain 5.92 at ss (7.00) and 4.19 at fs (4.82) | 67 ns for the 50 kOhm cell from idle, search stopped there |
+| Registers clocked two delay cells after the load reset starts, with rst and pre where they are | not rerun | 46 ns, 28 ns for the written states |
+| The pair coupling of the preamp outputs moved to vss, as a shield track between them would do, and the set and reset inverters' nfets at W=1 | not rerun | 40 ns, 28 ns |
+
+At 37 ns the last variant read the 50 kOhm cell from idle with its load only 4 mV above V_lo at the edge, and its latch had not resolved when clk fell. The doubled tail also costs 13 to 15 % of preamp gain, which raises the latch's share of the offset row that already misses. None of these changes was drawn, and the column benches keep the comparator's schematic.
