@@ -135,4 +135,16 @@ Three changes were tried on the extracted netlist in scratch runs, each on top o
 | Registers clocked two delay cells after the load reset starts, with rst and pre where they are | not rerun | 46 ns, 28 ns for the written states |
 | The pair coupling of the preamp outputs moved to vss, as a shield track between them would do, and the set and reset inverters' nfets at W=1 | not rerun | 40 ns, 28 ns |
 
-At 37 ns the last variant read the 50 kOhm cell from idle with its load only 4 mV above V_lo at the edge, and its latch had not resolved when clk fell. The doubled tail also costs 13 to 15 % of preamp gain, which raises the latch's share of the offset row that already misses. None of these changes was drawn, and the column benches keep the comparator's schematic.
+At 37 ns the last variant read the 50 kOhm cell from idle with its load only 4 mV above V_lo at the edge, and its latch had not resolved when clk fell. The doubled tail also costs 13 to 15 % of preamp gain, which raises the latch's share of the offset row that already misses.
+
+Further edits on top of the last variant show what is left. Each row is one readtime_a run at ss with its written-state figure in parentheses.
+
+| Edit | readtime_a at ss |
+|---|---|
+| Loads at a third of their length and tails at W=18 | 40 ns (22 ns) |
+| Preamp-output wiring halved | 40 ns (22 ns) |
+| Preamp-output wiring halved and the latch-node wiring removed | 37 ns (22 ns) |
+| Preamp-output wiring halved and the comparator's wiring on the load removed | 37 ns (22 ns) |
+| Loads at 0.4 of their length and tails at W=12, which lowers the preamps' common mode by a fifth and speeds the latch | 37 ns (25 ns), with 0 wrong decisions at ss, kick 0.47 mV and a gain of 4.76 (7.00) |
+
+A faster preamp alone therefore stops at 40 ns, set by the 50 kOhm cell read from idle. The last step needs a faster latch or less capacitance on the load, and the one edit that gets there costs a third of the gain, which would widen the offset row further. None of these changes was drawn, and the column benches keep the comparator's schematic.
