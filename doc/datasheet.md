@@ -81,6 +81,22 @@ Every figure of the specification's rows, at every corner, stands in the generat
 
 SUMMARY
 
+## Column model
+
+A real-number SystemVerilog model of the column (model/, one module a block) runs in Icarus and carries what is too long for transistor runs: the defect sweep and the sequencer's testbench. Its top, `column_model`, has the column's logic pins. Its parameters are read from a file (`+model_params=PATH`) that the model bench writes at each corner from short block runs, and a missing, garbled or incomplete file stops the simulation.
+
+| Block | Equation | Parameters, from the block run at the corner |
+|---|---|---|
+| Cell array | one resistance a row; SET and RESET write an LRS or HRS value | none (a testbench sets the cells) |
+| Clamp | bl = bl_zero + bl_slope I; I = (bl - sl) / (R_cell + R_access); the follower current reaches its new value through a fast lag and a weighted slow tail | bl and cell voltage against current, and the follower current after a row change, of the clamp with one access device |
+| Mirror | I_leg = ratio I_in + offset, with ratio and offset taken between their values at the low and the high tap by the load voltage; fast lag and slow tail | both legs at cells near both boundaries, and the leg current after a row change |
+| Load | C dV/dt = I_leg - V / R_L; each preset sets V to base + share V | R_L from the string, the node's pole from its own equation, and the preset level, from the load with the column's clock generator |
+| Reference string | V_lo and V_hi | the string at the reference current |
+| Window comparator | lo = V_load > V_lo + offset_lo and hi = V_load > V_hi + offset_hi, sampled on the comparator clock and valid after their delays | offset of each half by bisection and the delay at 5 mV |
+| Clock generator and registers | comparator clock, register clock, load reset and preset at their delays after each rising clk edge, and the first preset from ren; dout = hi and uflag = lo and not hi | delays of the column's own clock generator |
+
+The model bench compares the model's four boundaries with those of the transistor boundary decks, run once each without mismatch at the same corner, and prints the worst difference as model_agreement (limit 10 %). MODELFIGURES
+
 ## Bitline and source line faults
 
 A bridge or short on bl or sl was swept on the column model from 10 GOhm down to 1 Ohm at -40, 25 and 100 C (`make defects`, recorded with its generator in defects/results.md and defects/sweep.png). The model's parameters come from block runs at the typical process and 1.8 V at each temperature. At each point the model reads an LRS row of 5 kOhm and an HRS row of 400 kOhm in both orders. The largest resistance at which a read is flagged undefined, and the largest at which a read returns the wrong value without a flag, were the same at all three temperatures except sl to vdd at 100 C:
@@ -90,7 +106,7 @@ A bridge or short on bl or sl was swept on the column model from 10 GOhm down to
 | bl to vss | 56.2 kOhm | 10 kOhm | 316 kOhm | 56.2 kOhm |
 | bl to sl | 56.2 kOhm | 10 kOhm | 316 kOhm | 56.2 kOhm |
 | bl to vdd | 56.2 kOhm | 31.6 kOhm | never | 178 kOhm |
-| sl to vdd | 316 Ohm (never at 100 C) | 178 Ohm (316 Ohm at 100 C) | 316 Ohm (never at 100 C) | 178 Ohm (316 Ohm at 100 C) |
+| sl to vdd | 316 Ohm (562 Ohm at 100 C) | 178 Ohm (316 Ohm at 100 C) | 316 Ohm (never at 100 C) | 178 Ohm (316 Ohm at 100 C) |
 | sl to vss | never | never | never | never |
 
 A bridge to vss or to sl adds current to the cell's, so HRS reads are flagged first and turn to 1 only at lower resistance. sl is held by the write driver's pull-down of 30 to 44 Ohm, so a bridge from sl to vdd matters only below a few hundred ohms, and a short from sl to vss does nothing. A bridge from bl to vdd takes current away from the clamp's follower, which can only source current.
