@@ -5,7 +5,6 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SECONDS = 600
 
 
 def simulate(sources, work, name, top, plusargs=(), defines=()):
@@ -20,7 +19,7 @@ def simulate(sources, work, name, top, plusargs=(), defines=()):
         for command in (compile_command, run_command):
             handle.write(" ".join(command) + "\n")
             handle.flush()
-            result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, timeout=SECONDS)
+            result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
             if result.returncode != 0:
                 raise RuntimeError(f"{command[0]} failed with {result.returncode}, see {log}")
     return log.read_text()

@@ -12,7 +12,6 @@ from icarus import ROOT, figure, simulate
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-SYNTH_SECONDS = 300
 
 
 def synthesise(work):
@@ -22,7 +21,7 @@ def synthesise(work):
     environment = dict(os.environ, RAPWIN_ROOT=str(ROOT), SEQUENCER_WORK=str(work), PDK_ROOT=str(PDK_ROOT))
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}", "synth"]
     with open(work / "synth.log", "w") as log:
-        result = subprocess.run(command, env=environment, stdout=log, stderr=subprocess.STDOUT, timeout=SYNTH_SECONDS)
+        result = subprocess.run(command, env=environment, stdout=log, stderr=subprocess.STDOUT)
     netlist = work / "results/sky130hd/sequencer/base/1_2_yosys.v"
     if result.returncode != 0 or not netlist.is_file():
         raise RuntimeError(f"synthesis failed, see {work / 'synth.log'}")

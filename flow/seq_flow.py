@@ -16,8 +16,6 @@ CORNERS = {
     "slow": LIBRARY / "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": LIBRARY / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
-FLOW_SECONDS = 900
-STA_SECONDS = 120
 
 POST_CTS = """\
 set ::clock_tree_built 1
@@ -102,9 +100,9 @@ def parse_route(text):
     return count
 
 
-def run(command, log, seconds, **options):
+def run(command, log, **options):
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=seconds, **options)
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **options)
     if result.returncode != 0:
         sys.exit(f"{command[0]} failed with {result.returncode}, see {log}")
 
@@ -119,7 +117,7 @@ def main():
     environment = dict(os.environ, RAPWIN_ROOT=str(ROOT), SEQUENCER_WORK=str(work), PDK_ROOT=str(PDK_ROOT),
                        NUM_CORES="2")
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}", "finish"]
-    run(command, work / "flow.log", FLOW_SECONDS, env=environment)
+    run(command, work / "flow.log", env=environment)
     results = work / "results/sky130hd/sequencer/base"
     logs = work / "logs/sky130hd/sequencer/base"
     figures = {"route_violations": parse_route((logs / "5_2_route.log").read_text())}
@@ -133,7 +131,7 @@ def main():
         script.write_text(STA.format(lib=library, odb=results / "6_final.odb", spef=results / "6_final.spef",
                                      sdc=ROOT / "flow/constraint.sdc"))
         log = work / f"sta_{corner}.log"
-        run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(script)], log, STA_SECONDS)
+        run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(script)], log)
         setup, hold = parse_timing(log.read_text())
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
