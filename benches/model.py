@@ -176,10 +176,33 @@ def two_lags(times, values, start, stop, period, final=None, blank=None):
     if abs(step) < 1e-15:
         raise BenchError("step response without a step")
 
+    def measured(when):
+        return (final - at(times, values, when)) / step
+
+    # the preset release kicks the leg past its target for a few tenths of a nanosecond, so the blank ends
+    # at the first sample after it that lies between the old and the new value and has stopped jumping
+    if blank is not None:
+        previous = None
+        for when in times:
+            if when > start + 0.2 * period:
+                break
+            if when < blank:
+                continue
+            now = measured(when)
+            if previous is not None and 0 < now < 1 and abs(now - previous) < 0.01:
+                blank = when
+                break
+            previous = now
+
     def deficit(when):
         if blank is not None and when < blank:
-            return 1 + (deficit(blank) - 1) * (when - start) / (blank - start)
-        return (final - at(times, values, when)) / step
+            # taken as an exponential fall under the spikes, because a straight line overstates the area of a
+            # fast fall several times
+            edge = deficit(blank)
+            if 0 < edge < 1:
+                return edge ** ((when - start) / (blank - start))
+            return 1 + (edge - 1) * (when - start) / (blank - start)
+        return measured(when)
 
     area = 0.0
     for k in range(1, len(times)):
@@ -211,6 +234,24 @@ def two_lags(times, values, start, stop, period, final=None, blank=None):
     weight = min(max(weight, 0.0), 1.0)
     fast = max(area - weight * slow, 0.0)
     return fast, slow, weight
+
+
+def excess(times, values, start, period):
+    """The new row's current as final * (1 + excess e^(-t/settle)) after the row change at start: (excess, settle).
+
+    The tail is taken through 0.6 and 1.0 of a read period, which bracket the decision; a current that has
+    settled there, or crosses its final value between them, gives no tail."""
+    final = values[-1]
+    if abs(final) < 1e-15:
+        raise BenchError("cell current without a final value")
+    early, late = start + 0.6 * period, start + period
+    if late >= times[-1]:
+        raise BenchError("cell current shorter than its tail window")
+    first, second = (at(times, values, when) / final - 1 for when in (early, late))
+    if not (first > second > 0 or first < second < 0):
+        return 0.0, 0.0
+    settle = (late - early) / math.log(first / second)
+    return first * math.exp((early - start) / settle), settle
 
 
 def load_pole(times, voltage, leg, r_load, start, stop):
@@ -260,6 +301,12 @@ def frontend(corner, range_b, taps, period):
     scale = 1 + 4 * range_b
     wire_bl = column_text(r"^cwbl .*$").replace("vss", "0")
     wire_fd = column_text(r"^cwfd .*$").replace("vss", "0")
+
+    # the other rows' access devices load bl with their junctions and slow the clamp's recovery after a row change
+    count = len(re.findall(r"^xacc\d+ ", column_text(r"^\.subckt column .*?^\.ends", re.M | re.S), re.M))
+    if count < 2:
+        raise BenchError("column netlist has fewer than two access devices")
+    unselected = "\n".join(f"{access(row, '0')}\nrc{row} int{row} sl {HRS_ROW * scale}" for row in range(2, count))
     body = supplies(range_b) + f"""xref vdd 0 iref vbp vbnb string_load vlo vhi 0 0 nobias refstring
 xclamp vdd 0 vbg bl fdc gate gate 0 rngb vbp vbnb clamp
 vfd fdc fd 0
@@ -269,6 +316,7 @@ vleg leg 0 {taps['v_lo']}
 {wire_fd}
 {access(0, 'wl0')}
 {access(1, 'wl1')}
+{unselected}
 vs0 int0 c0 0
 rprev c0 sl {LRS_ROW * scale}
 vs1 int1 c1 0
@@ -331,6 +379,8 @@ wrdata {name}_{range_b}.txt i(vfd) i(vleg) v(bl) i(vs1)
         result[f"clamp_slow_{name}"] = slow
         result[f"clamp_weight_{name}"] = weight
         result[f"prior_fd_{name}"] = found[f"{name}_prior_fd"]
+        _, cell = column(rows, 3)
+        result[f"cell_excess_{name}"], result[f"cell_settle_{name}"] = excess(times, cell, 5.1e-9, period * 1e-9)
     return result
 
 
@@ -504,6 +554,9 @@ def parameters(corner):
                     values[f"{block}_{part}_{direction}_{suffix}"] = source[f"{block}_{part}_{direction}"]
         for name in ("tau", "preset_share", "preset_base"):
             values[f"load_{name}_{suffix}"] = settle[name]
+        for direction in ("rise", "fall"):
+            for part in ("excess", "settle"):
+                values[f"cell_{part}_{direction}_{suffix}"] = front[f"cell_{part}_{direction}"]
         if range_b == 0:
             for name in ("cclk_delay", "dclk_delay", "rst_delay", "pre_end_delay", "ren_pre_end_delay"):
                 values[name] = settle[name]

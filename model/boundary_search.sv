@@ -30,7 +30,7 @@ module boundary_search;
     #(period) clk = 1'b1;
     #1 addr = 4'd1;
     #(period / 2 - 1) clk = 1'b0;
-    #(period / 2 - 0.5) current = dut.i_cell;
+    #(period / 2 - 0.5) current = dut.read_current();
     #0.5 clk = 1'b1;
     #(period / 2) begin
       read_dout = dout;

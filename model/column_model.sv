@@ -10,7 +10,7 @@ module column_model (
   output logic dout,
   output logic uflag
 );
-  localparam int COUNT = 58;
+  localparam int COUNT = 66;
   real values [0:COUNT-1];
   bit found [0:COUNT-1];
   logic loaded = 1'b0;
@@ -29,10 +29,12 @@ module column_model (
     "clamp_fast_rise_a", "clamp_slow_rise_a", "clamp_weight_rise_a", "clamp_fast_fall_a", "clamp_slow_fall_a", "clamp_weight_fall_a",
     "mirror_fast_rise_a", "mirror_slow_rise_a", "mirror_weight_rise_a", "mirror_fast_fall_a", "mirror_slow_fall_a", "mirror_weight_fall_a",
     "load_tau_a", "load_preset_share_a", "load_preset_base_a",
+    "cell_excess_rise_a", "cell_settle_rise_a", "cell_excess_fall_a", "cell_settle_fall_a",
     "bl_zero_b", "bl_slope_b", "series_b", "ratio_low_b", "leg_offset_low_b", "ratio_high_b", "leg_offset_high_b",
     "clamp_fast_rise_b", "clamp_slow_rise_b", "clamp_weight_rise_b", "clamp_fast_fall_b", "clamp_slow_fall_b", "clamp_weight_fall_b",
     "mirror_fast_rise_b", "mirror_slow_rise_b", "mirror_weight_rise_b", "mirror_fast_fall_b", "mirror_slow_fall_b", "mirror_weight_fall_b",
-    "load_tau_b", "load_preset_share_b", "load_preset_base_b"};
+    "load_tau_b", "load_preset_share_b", "load_preset_base_b",
+    "cell_excess_rise_b", "cell_settle_rise_b", "cell_excess_fall_b", "cell_settle_fall_b"};
 
   // parameter file: one "name value" a line, # starts a comment line
   initial begin
@@ -100,6 +102,7 @@ module column_model (
   real ratio_low, offset_low, ratio_high, offset_high;
   real mirror_fast_rise, mirror_slow_rise, mirror_weight_rise, mirror_fast_fall, mirror_slow_fall, mirror_weight_fall;
   real load_tau, preset_base, preset_share;
+  real excess_rise, settle_rise, excess_fall, settle_fall;
   real v_lo_measured, v_hi_measured, r_load, vdd;
   real offset_lo, offset_hi, delay_lo, delay_hi;
   real cclk_delay, dclk_delay, rst_delay, pre_end_delay, ren_pre_end_delay;
@@ -131,6 +134,10 @@ module column_model (
       load_tau = pick("load_tau") * 1e9;
       preset_base = pick("load_preset_base");
       preset_share = pick("load_preset_share");
+      excess_rise = pick("cell_excess_rise");
+      settle_rise = pick("cell_settle_rise") * 1e9;
+      excess_fall = pick("cell_excess_fall");
+      settle_fall = pick("cell_settle_fall") * 1e9;
     end
   endtask
 
@@ -182,6 +189,27 @@ module column_model (
 
   comparator window (.clk(cclk), .v_load(v_load), .v_lo(v_lo), .v_hi(v_hi), .offset_lo(offset_lo), .offset_hi(offset_hi),
     .delay_lo(delay_lo), .delay_hi(delay_hi), .lo(lo), .hi(hi));
+
+  // read current as the transistors measure it in the cell: bl leaves its static level at each row change and
+  // returns exponentially, so the current starts a share `excess` away from i_cell (over it after a larger
+  // current, under it after a smaller one)
+  real changed_at = 0.0;
+  real previous_ohms = 0.0;
+  logic settling_fall = 1'b0;
+
+  always @(r_selected or read_on) begin
+    settling_fall = read_on && previous_ohms > 0.0 && r_selected > previous_ohms;
+    changed_at = $realtime;
+    previous_ohms = read_on ? r_selected : 0.0;
+  end
+
+  function automatic real read_current;
+    real excess, settle;
+    excess = settling_fall ? excess_fall : excess_rise;
+    settle = settling_fall ? settle_fall : settle_rise;
+    if (settle <= 0.0) return i_cell;
+    return i_cell * (1.0 + excess * $exp(-($realtime - changed_at) / settle));
+  endfunction
 
   // clockgen: every rising clk edge while ren is high decides, registers, empties and presets the load
   always @(posedge clk) if (ren) begin

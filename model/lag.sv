@@ -16,6 +16,7 @@ module lag (
   real fast_part = 0.0;
   real slow_part = 0.0;
   real weight = 0.0;
+  real anchor = 0.0;
   logic rising = 1'b1;
 
   initial value = 0.0;
@@ -25,10 +26,18 @@ module lag (
     return now + (goal - now) * (1.0 - $exp(-STEP / tau));
   endfunction
 
-  // the direction of a step is taken only while the output is more than a tenth away from the target,
-  // because the mirror's target drifts a little with the load voltage during a settling
+  // the direction follows the target's own moves of more than a tenth, not the output, so that a tail which
+  // passes the target keeps its constants (the mirror's target also drifts a little with the load voltage); a change of direction restarts both parts from the output, because
+  // the other direction's weight would otherwise mix in a slow part still on its way to the old target
   always #(STEP) begin
-    if ($abs(target - value) > 0.1 * $abs(target)) rising = (target > value);
+    if ($abs(target - anchor) > 0.1 * $abs(anchor)) begin
+      if (rising != (target > anchor)) begin
+        rising = (target > anchor);
+        fast_part = value;
+        slow_part = value;
+      end
+      anchor = target;
+    end
     weight = rising ? weight_rise : weight_fall;
     fast_part = follow(fast_part, target, rising ? fast_rise : fast_fall);
     slow_part = follow(slow_part, fast_part, rising ? slow_rise : slow_fall);
