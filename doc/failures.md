@@ -112,3 +112,24 @@ The bleed units on bl work at 0.2 V and carry about 4 % less than copies at abou
 The same command on 7b33d4c gave 3.24 mV at ff, and 0.136 mV and 4.48 ns at ss. At the crossings the kick came to 0.50 mV at ff_hot_low_supply and 1.42 mV at ff_rc_high, where the high passives lift the steered output further (3.60 mV before). delay_ns at ss comes from the first edge, where the load and the low tap differ by less than 1 uV and the latch resolves from that residue. In scratch runs that printed each decision at ss, that edge went from 4.43 ns at 0.69 uV to 4.54 ns at 0.21 uV, while none of the checked decisions (1.7 to 2.7 mV) grew by more than 0.01 ns.
 
 **The offset row missed after the decoupling was drawn.** The four capacitors sit in the preamplifier row, and the drawn comparator stays DRC clean and LVS matched. `signoff run signoff/comparator.toml` on 3e5d9de gave comparator_offset from -10.52 to +10.29 mV (3 sigma of 20 samples at tt) against 8 mV, where 7b33d4c gave -7.76 to +7.42 mV. With `--seed 2` the extracted comparator of 3e5d9de gave -9.84 to +10.29 mV and that of 7b33d4c -4.99 to +5.67 mV. The extracted capacitance of pre, lat, arm, q, load and vlo is the same in both revisions to the attofarad, and only the cascode sources (5 fF more) and tail_l (2.5 fF more) changed. The capacitors themselves do not move the offset. The first four samples of the 3e5d9de run, repeated with the capacitor gates tied to vdd and every draw kept, gave the same offsets within one bisection step, and six schematic samples of both revisions, where the new devices come last, agreed within 0.2 mV. The extracted netlist lists its devices in an order that the new devices change, so each sample draws different mismatch for the pairs and latches, but two draws that are both wider than before make chance alone unlikely, and the cause is not found yet.
+
+## Model
+
+**The first column model missed at ss and ff.** The clamp and the mirror were each one lag, sized from the area of its step response. The model bench gave 7.84 % at tt, 18.1 % at ss, 12.7 % at ff and 7.58 % at sf. At fs the transistor range A high boundary is not bracketed, so the bench fails there with any model.
+
+**Two lags for the clamp and the mirror still missed at ss, ff and sf.** Each block became a fast lag with a weighted slow tail through 0.2 and 0.6 of a read period, the load pole came from the node's own equation and the comparator bias from the reference string. The bench gave 8.17 % at tt, 15.1 % at ss (before the bias change), 11.9 % at ff and 11.6 % at sf.
+
+**Saved waves showed where the two-lag model left the transistors.** Reads of one cell on the boundary slice, with the mirror's input and output currents saved, were set beside the model's own waves of the same read. At tt in range A the model's load overshot by some 35 mV after the preset, because the mirror's fall had been fitted through the preset's spikes along a straight line (2.8 ns, where the leg had settled within 1 ns of the preset's end). The fit now skips the spikes and takes the fall as exponential under them. The front-end deck carried only two access devices, so bl recovered faster than in the column, and it now carries all sixteen. The lag switched its direction on its own overshoot and then mixed the other direction's slow part into its output, which made the mirror's leg jump by several microamperes. The direction now follows the target, and a change of direction restarts the lag from its output. The transistors measure the cell current while bl is still returning from the previous row (3.9 % over its final value in range B at tt, 1.5 ns before the clock edge), so the model now reports its read current with that tail, fitted from the front-end deck.
+
+**The model now meets at tt, ff and sf but misses at ss.** The runs of 7f86e80 gave:
+
+| Corner | A low (uA) | A high (uA) | B low (uA) | B high (uA) | Figure |
+|---|---|---|---|---|---|
+| tt | 2.803 / 2.969 | 14.46 / 14.99 | 0.5588 / 0.5766 | 2.622 / 2.658 | 5.6 % |
+| ss | 2.914 / 3.006 | 14.72 / 15.10 | 0.6087 / 0.5122 | 2.673 / 2.709 | 18.8 % |
+| ff | 2.723 / 2.584 | 14.19 / 15.75 | 0.5442 / 0.5901 | 2.592 / 2.615 | 9.88 % |
+| sf | 2.884 / 3.095 | 14.21 / 14.30 | 0.6086 / 0.6537 | 2.645 / 2.644 | 6.89 % |
+
+Each pair is model / transistors. At ss the range B low boundary is set by the register's timing, not by the analog settling. A 350 kOhm cell after the 30 kOhm row leaves the load 9 mV under V_lo, and the low latch falls 3.3 ns after the comparator clock, only 0.4 ns before the register clock. On the boundary deck's 5 ns step the register keeps the earlier 1 and the read counts as undefined, so above the boundary. With a 0.1 ns step the same read returns 0, and the load is then within 1.2 mV of the model's. The transistor boundary there therefore moves with the integration step, and the model, whose latch delay (3.5 ns at 5 mV) leaves the register its full setup time, cannot follow it.
+
+Two changes were tried and taken out. A clamp tail of negative weight, for the follower current that falls under its final value after an LRS row, brought range A low to within 2 % at tt and ss but to 21 % over at ff, where the column's mirror does not follow that dip although the front-end deck's mirror does. Fitting that tail at 0.6 and 1.0 of a period instead sent range B low to 13 % over at tt.
