@@ -148,3 +148,24 @@ Further edits on top of the last variant show what is left. Each row is one read
 | Loads at 0.4 of their length and tails at W=12, which lowers the preamps' common mode by a fifth and speeds the latch | 37 ns (25 ns), with 0 wrong decisions at ss, kick 0.47 mV and a gain of 4.76 (7.00) |
 
 A faster preamp alone therefore stops at 40 ns, set by the 50 kOhm cell read from idle. The last step needs a faster latch or less capacitance on the load, and the one edit that gets there costs a third of the gain, which would widen the offset row further. None of these changes was drawn, and the column benches keep the comparator's schematic.
+
+## Model
+
+**The first column model missed at ss and ff.** The clamp and the mirror were each one lag, sized from the area of its step response. The model bench gave 7.84 % at tt, 18.1 % at ss, 12.7 % at ff and 7.58 % at sf. At fs the transistor range A high boundary is not bracketed, so the bench fails there with any model.
+
+**Two lags for the clamp and the mirror still missed at ss, ff and sf.** Each block became a fast lag with a weighted slow tail through 0.2 and 0.6 of a read period, the load pole came from the node's own equation and the comparator bias from the reference string. The bench gave 8.17 % at tt, 15.1 % at ss (before the bias change), 11.9 % at ff and 11.6 % at sf.
+
+**Saved waves showed where the two-lag model left the transistors.** Reads of one cell on the boundary slice, with the mirror's input and output currents saved, were set beside the model's own waves of the same read. At tt in range A the model's load overshot by some 35 mV after the preset, because the mirror's fall had been fitted through the preset's spikes along a straight line (2.8 ns, where the leg had settled within 1 ns of the preset's end). The fit now skips the spikes and takes the fall as exponential under them. The front-end deck carried only two access devices, so bl recovered faster than in the column, and it now carries all sixteen. The lag switched its direction on its own overshoot and then mixed the other direction's slow part into its output, which made the mirror's leg jump by several microamperes. The direction now follows the target, and a change of direction restarts the lag from its output. The transistors measure the cell current while bl is still returning from the previous row (3.9 % over its final value in range B at tt, 1.5 ns before the clock edge), so the model now reports its read current with that tail, fitted from the front-end deck.
+
+**The model now meets at tt, ff and sf but misses at ss.** The runs of 7f86e80 gave:
+
+| Corner | A low (uA) | A high (uA) | B low (uA) | B high (uA) | Figure |
+|---|---|---|---|---|---|
+| tt | 2.803 / 2.969 | 14.46 / 14.99 | 0.5588 / 0.5766 | 2.622 / 2.658 | 5.6 % |
+| ss | 2.914 / 3.006 | 14.72 / 15.10 | 0.6087 / 0.5122 | 2.673 / 2.709 | 18.8 % |
+| ff | 2.723 / 2.584 | 14.19 / 15.75 | 0.5442 / 0.5901 | 2.592 / 2.615 | 9.88 % |
+| sf | 2.884 / 3.095 | 14.21 / 14.30 | 0.6086 / 0.6537 | 2.645 / 2.644 | 6.89 % |
+
+Each pair is model / transistors. At ss the range B low boundary is set by the register's timing, not by the analog settling. A 350 kOhm cell after the 30 kOhm row leaves the load 9 mV under V_lo, and the low latch falls 3.3 ns after the comparator clock, only 0.4 ns before the register clock. On the boundary deck's 5 ns step the register keeps the earlier 1 and the read counts as undefined, so above the boundary. With a 0.1 ns step the same read returns 0, and the load is then within 1.2 mV of the model's. The transistor boundary there therefore moves with the integration step, and the model, whose latch delay (3.5 ns at 5 mV) leaves the register its full setup time, cannot follow it.
+
+Two changes were tried and taken out. A clamp tail of negative weight, for the follower current that falls under its final value after an LRS row, brought range A low to within 2 % at tt and ss but to 21 % over at ff, where the column's mirror does not follow that dip although the front-end deck's mirror does. Fitting that tail at 0.6 and 1.0 of a period instead sent range B low to 13 % over at tt.
