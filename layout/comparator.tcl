@@ -38,6 +38,7 @@ set latch_gap 0.6
 set row_gap 2.0
 set track_pitch 0.8
 set trunk_pitch 1.0
+set riser 25.2
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cellname create comparator
@@ -223,15 +224,16 @@ proc draw_mosfet {def l strips gates body mirror} {
 # both from the inner end, and they meet at vss on the two middle segments.
 proc draw_resistors {def first second} {
     global ceiling top half load_l load_units
+    global riser
     lassign [ring $def] left bottom right upper
-    set x [advance $bottom $upper]
+    set end [expr {$load_l / 2.0 + 0.9975}]
+    set sign [expr {$half eq "high" ? -1 : 1}]
+    set x [expr {-$sign * ($riser + $end)}]
     set y [expr {$ceiling + $left}]
     place $def $x $y 90
 
-    # segment pitch and end pad centres as the kit draws them
+    # segment pitch as the kit draws it
     set pitch 1.17
-    set end [expr {$load_l / 2.0 + 0.9975}]
-    set sign [expr {$half eq "high" ? -1 : 1}]
     set inner [expr {$x + $sign * $end}]
     set outer [expr {$x - $sign * $end}]
     set segments [expr {2 * $load_units}]
@@ -303,7 +305,7 @@ proc fits {spans low high} {
 # and the pins of both rise to the higher track, so that both nets carry the same metal.
 # This matters because the latch nodes move the input offset by 5 to 10 mV per fF of imbalance.
 proc channel {} {
-    global pins top track_pitch tracks row row_gap trunk
+    global pins top track_pitch tracks row row_gap trunk riser_x shield_risers
     foreach item $pins {
         lassign $item net x
         if {![info exists low($net)]} {
@@ -314,9 +316,12 @@ proc channel {} {
         set high($net) [expr {max($high($net), $x)}]
     }
     foreach net [array names low] {
-        if {[info exists trunk($net)]} {
-            set low($net) [expr {min($low($net), $trunk($net))}]
-            set high($net) [expr {max($high($net), $trunk($net))}]
+        foreach name {trunk riser_x} {
+            if {[info exists ${name}($net)]} {
+                set x [set ${name}($net)]
+                set low($net) [expr {min($low($net), $x)}]
+                set high($net) [expr {max($high($net), $x)}]
+            }
         }
     }
 
@@ -343,6 +348,27 @@ proc channel {} {
                 if {[fits $spans $low($net) $high($net)] && [fits $spans $low($other) $high($other)]} {
                     set track($net) $index
                     set track($other) $index
+                    break
+                }
+            } elseif {[string match pre_* $net]} {
+                # the preamplifier outputs of a pair get vss shields between and beside them
+                set left [expr {min($low($net), $low($other))}]
+                set right [expr {max($high($net), $high($other))}]
+                set free 1
+                foreach step {0 1 2 3 4} from [list $left $low($net) $left $low($other) $left] to [list $right $high($net) $right $high($other) $right] {
+                    set here [expr {$index + $step}]
+                    if {![fits [expr {[info exists used($here)] ? $used($here) : {}}] $from $to]} {
+                        set free 0
+                    }
+                }
+                if {$free} {
+                    set track($net) [expr {$index + 1}]
+                    set track($other) [expr {$index + 3}]
+                    foreach step {0 2 4} {
+                        lappend used([expr {$index + $step}]) [list $left $right]
+                        lappend shields [list [expr {$index + $step}] $left $right]
+                    }
+                    set count [expr {max($count, $index + 5)}]
                     break
                 }
             } elseif {$index > 0} {
@@ -392,11 +418,17 @@ proc channel {} {
         lappend tracks [list $net [expr {$base + $track($net) * $track_pitch}] $low($net) $high($net)]
     }
 
-    # shields, tied to vss where vss pins pass under them
+    # shields, tied to vss where vss pins pass under them or a shield riser crosses them
     foreach shield $shields {
         lassign $shield index left right
         set y [expr {$base + $index * $track_pitch}]
         set last -1e9
+        foreach x $shield_risers {
+            if {$x > $left && $x < $right} {
+                via3 $x $y
+                set last $x
+            }
+        }
         foreach item [lsort -real -index 1 $pins] {
             lassign $item net x from
             if {$net eq "vss" && $x > $left - 0.2 && $x < $right + 0.2 && $from < $y && $y < $base + $track(vss) * $track_pitch && $x - $last > 0.5} {
@@ -414,13 +446,22 @@ proc channel {} {
 }
 
 # trunks in the middle join the tracks of one net in different channels
-set order {reset_b_l set_b_l pre_p_l pre_n_l vss vdd pre_n_h pre_p_h set_b_h reset_b_h}
+set order {reset_b_l set_b_l vss vdd set_b_h reset_b_h}
 set index 0
 foreach net $order {
     set trunk($net) [expr {($index - ([llength $order] - 1) / 2.0) * $trunk_pitch}]
     incr index
 }
 set middle [expr {[llength $order] * $trunk_pitch / 2.0}]
+
+# The preamplifier outputs rise on metal4 over their cascodes, straight from the loads to the latch
+# inputs, with a vss riser between the two of a pair.
+set shield_risers {}
+foreach sign {-1 1} s {l h} {
+    set riser_x(pre_n_$s) [expr {$sign * ($riser - $trunk_pitch)}]
+    set riser_x(pre_p_$s) [expr {$sign * ($riser + $trunk_pitch)}]
+    lappend shield_risers [expr {$sign * $riser}]
+}
 
 set row 0
 set top 0
@@ -685,9 +726,9 @@ start_row
 set heights {}
 foreach half {low high} s {l h} {
     lappend heights [latch_core]
-    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $latch_tail_w $switch_l [list vdd latch_tail_$s] clkb_$s vdd 1]
     lappend heights [mosfet sky130_fd_pr__nfet_01v8 $kick_w $kick_l [list clkb_$s clkb_$s] pre_p_$s vss]
     lappend heights [mosfet sky130_fd_pr__nfet_01v8 $kick_w $kick_l [list clkb_$s clkb_$s] pre_n_$s vss 1]
+    lappend heights [mosfet sky130_fd_pr__pfet_01v8 $latch_tail_w $switch_l [list vdd latch_tail_$s] clkb_$s vdd 1]
     lappend heights [mosfet sky130_fd_pr__pfet_01v8 $clock_p_w $switch_l [list vdd clkb_$s] clk vdd]
     lappend heights [mosfet sky130_fd_pr__nfet_01v8 $clock_n_w $switch_l [list vss clkb_$s] clk vss]
 }
@@ -839,12 +880,36 @@ foreach item $tracks {
     if {[info exists trunk($net)]} {
         via2 $trunk($net) $y
     }
+    if {[info exists riser_x($net)]} {
+        via3 $riser_x($net) $y
+    }
     paint_box m3 [expr {$low - 0.4}] [expr {$y - 0.2}] [expr {$high + 0.4}] [expr {$y + 0.2}]
 }
 foreach net [array names trunk] {
     set x $trunk($net)
     set ys $seen($net)
     paint_box m2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# preamplifier output risers, and the vss riser between them, which also reaches the shields
+set ys {}
+foreach net [array names riser_x] {
+    set x $riser_x($net)
+    set bottom [tcl::mathfunc::min {*}$seen($net)]
+    set upper [tcl::mathfunc::max {*}$seen($net)]
+    lappend ys $bottom $upper
+    paint_box m4 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$upper + 0.2}]
+}
+set bottom [expr {[tcl::mathfunc::min {*}$ys] - $track_pitch}]
+set upper [expr {[tcl::mathfunc::max {*}$ys] + $track_pitch}]
+foreach x $shield_risers {
+    paint_box m4 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$upper + 0.2}]
+    foreach item $tracks {
+        lassign $item net y low high
+        if {$net eq "vss" && $x > $low && $x < $high && $y > $bottom && $y < $upper} {
+            via3 $x $y
+        }
+    }
 }
 
 # port labels, each on the track nearest the middle

@@ -89,3 +89,10 @@ proc finish {ports order output} {
     gds write $output
     quit -noprompt
 }
+
+proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    box values [grid [expr {$x - 0.16}]] [grid [expr {$y - 0.16}]] [grid [expr {$x + 0.16}]] [grid [expr {$y + 0.16}]]
+    kit_draw via3_draw
+}
