@@ -59,7 +59,7 @@ The drawn blocks' own configurations:
 |---|---|---|---|---|
 | clamp | clamp_loop_margin | 50 degrees | 62.7 degrees at worst (ff, range B); DRC clean, LVS match; SIGNOFF PASS | `signoff run signoff/clamp.toml`, CI of bc1247e |
 | mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.2035, 0.167 to 0.240 at tt with W=8 L=0.5 units (0.177 to 0.223 with the L=1 units of 8878a8a); DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml`, CI of bc1247e |
-| comparator | comparator_offset | +-8 mV, 3 sigma | -10.52 to +10.29 mV at tt (signoff judges tt alone), against -7.76 to +7.42 mV on 7b33d4c before the cascode-source capacitors were drawn; DRC clean, LVS match | `signoff run signoff/comparator.toml`, CI of bc1247e |
+| comparator | comparator_offset | +-8 mV, 3 sigma | -4.91 to +8.06 mV at tt (signoff judges tt alone), against -10.52 to +10.29 mV on 3e5d9de before the preamplifier outputs were shielded; DRC clean, LVS match | `signoff run signoff/comparator.toml` of 158760a |
 
 Runs at the corner crossings that the locked corners leave out (slow and cold, fast and hot at 1.62 V, passives against devices) are recorded in `crossings/results.md` and run by `make crossings`, outside CI.
 
