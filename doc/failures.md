@@ -148,3 +148,16 @@ Further edits on top of the last variant show what is left. Each row is one read
 | Loads at 0.4 of their length and tails at W=12, which lowers the preamps' common mode by a fifth and speeds the latch | 37 ns (25 ns), with 0 wrong decisions at ss, kick 0.47 mV and a gain of 4.76 (7.00) |
 
 A faster preamp alone therefore stops at 40 ns, set by the 50 kOhm cell read from idle. The last step needs a faster latch or less capacitance on the load, and the one edit that gets there costs a third of the gain, which would widen the offset row further. None of these changes was drawn, and the column benches keep the comparator's schematic.
+
+**Shielded preamplifier outputs in the column.** The preamplifier outputs were then redrawn without changing a device. Each pre net rises on metal4 over its cascodes, from the inner ends of its load resistors (moved under the risers, which widens the resistor row by 32 um) straight to its latch input, with a grounded metal4 riser between the two outputs of a pair. In every channel the two outputs take tracks with vss shields between and beside them, the kick devices sit next to the latch core, and the latch core and its nodes are unchanged. `signoff extract` of 158760a gives 18.5 and 16.7 fF of wiring on pre_n_l and pre_p_l (27.0 and 26.4 fF before), 1.3 fF of it between the two (9.3 fF before), 6.7 fF on each latch node as before, and 15.3 fF on load (16.2 fF). The comparator stays DRC clean and LVS matched, and its offset row gave -4.91 to +8.06 mV. With the layout key added to the column's configuration, `signoff sim` gave the figures below, and the column keeps the comparator's schematic.
+
+| Bench | Corner | Extracted comparator of 158760a |
+|---|---|---|
+| comparator | tt | 2 wrong decisions, kick 0.16 mV, delay_ns 1.88 |
+| comparator | ss | 1 wrong decision, kick 0.19 mV, delay_ns 6.88 |
+| comparator | fs | 2 wrong decisions, kick 0.59 mV |
+| comparator | ff | 0 wrong decisions, kick 0.53 mV |
+| comparator | sf | 1 wrong decision, kick 0.20 mV |
+| readtime_a | ss | 94 ns, 43 ns for the written states |
+
+The kick now meets its row at every corner, but the comparator bench still makes wrong decisions at four corners, and the range A read at ss is slower than on f25ead7 (85 ns), although each preamp output lost a third of its wiring and most of its pair coupling. The latch-node wiring, which the shields do not reach, is the next suspect. The failing edges and the nodes of the slow read were not examined in this run.
