@@ -102,7 +102,8 @@ def model_boundaries(spec_dir):
     """Model and transistor boundaries printed by the model bench at each corner."""
     result = {}
     for corner in CORNERS:
-        log = spec_dir / "model" / corner / "run.log"
+        # a command bench leaves its output in command.log
+        log = spec_dir / "model" / corner / "command.log"
         if log.is_file():
             result[corner] = dict(printed_figures(log))
     return result
@@ -153,7 +154,7 @@ def write_tables(run, build):
                 figures = models.get(corner, {})
                 model = figures.get(f"model_{key}_ua")
                 transistor = figures.get(f"transistor_{key}_ua")
-                cells.append("not run" if model is None or transistor is None
+                cells.append("no figure" if model is None or transistor is None
                              else f"{number(model)} / {number(transistor)}")
             lines.append(f"| {key} | " + " | ".join(cells) + " |")
         lines.append("")

@@ -79,7 +79,34 @@ Every figure of the specification's rows, at every corner, stands in the generat
 | sf | fast NMOS, slow PMOS | 1.62 V | -40 C | typical | 1.176 V |
 | fs | slow NMOS, fast PMOS | 1.62 V | 100 C | typical | 1.224 V |
 
-SUMMARY
+The figures below come from the clean-clone `.ci/run` of revision 0152ec2 ("CI of 0152ec2"). The column benches simulate the extracted clamp and mirror and the schematics of every other block, the comparator included (its extracted netlist is still too slow in the column). Rows marked missed stand in signoff/pending with their reasons and attempts.
+
+| Parameter | Limit | Result over the corners | Status |
+|---|---|---|---|
+| Pattern read, range A (checkerboard and three undefined cells) | 0 errors | 0 at every corner | met |
+| Pattern read, range B | 0 errors | 0 at tt, ss, ff and fs, 2 at sf (HRS rows read right after an LRS row) | missed at sf |
+| Read time at ss, range A | 30 ns | 37 ns (50 kOhm limit cell after an open row), 25 ns for written states | missed |
+| Read time at ss, range B | 100 ns | 89.75 ns | met |
+| Voltage across the cell, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV | met |
+| Range A low boundary, mean ±3 sigma of 20 samples | 2.24 to 3.36 uA | mean 2.38 to 3.01 uA, 3 sigma from 1.67 to 4.36 uA | missed |
+| Range A high boundary | 10.08 to 15.12 uA | mean 14.2 to 15.5 uA, 3 sigma up to 19.3 uA; 13 of 20 fs samples not bracketed | missed |
+| Range B low boundary | 0.448 to 0.672 uA | mean 0.47 to 0.63 uA, 3 sigma from 0.20 to 1.00 uA; 6 of 100 samples not bracketed | missed |
+| Range B high boundary | 2.016 to 3.024 uA | mean 2.59 to 2.83 uA, 3 sigma up to 3.46 uA | missed |
+| Clamp loop phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | met |
+| Power-up settling after enable | 2 us | 1.2 to 1.4 us | met |
+| Supply current, tt, range A, a read every 50 ns | 150 uA | 84.6 uA | met |
+| Model boundaries against the transistors | 10 % | 5.6 % tt, 18.8 % ss, 9.88 % ff, 6.89 % sf; the bench fails at fs | missed at ss and fs |
+| Comparator decisions at 2 mV and after a 1.1 V input | 0 errors | 0 at every corner | met |
+| Load-node kick within 1 ns of a clock edge | 1 mV | 0.05 to 0.88 mV | met |
+| sl and bl beyond the supply rails during writes and reads | 100 mV | 29 to 64 mV | met |
+
+The boundaries at every corner, as mean and 3 sigma of the 20-sample runs, are plotted below against the ±20 % band, with the model's boundaries beside them. The second plot shows range A reads of an LRS, an undefined and an HRS cell at tt, each after a row of the opposite state: the load is preset near V_lo after each rising clk edge and climbs toward its settled level, and the decisions at the next edge sort the cells.
+
+![boundaries](pictures/boundaries.png)
+
+![range A reads](pictures/read_a.png)
+
+The drawn blocks' own rows, on their extracted netlists in the same run: the clamp's phase margin is 62.7 degrees at worst (SIGNOFF PASS), the mirror's range A ratio spreads 0.167 to 0.240 at 3 sigma against 0.188 to 0.212 (missed), and the comparator's offset spreads -4.91 to +8.06 mV at 3 sigma against ±8 mV (missed by 0.06 mV). Each passes DRC and LVS.
 
 ## Column model
 
@@ -88,14 +115,14 @@ A real-number SystemVerilog model of the column (model/, one module a block) run
 | Block | Equation | Parameters, from the block run at the corner |
 |---|---|---|
 | Cell array | one resistance a row; SET and RESET write an LRS or HRS value | none (a testbench sets the cells) |
-| Clamp | bl = bl_zero + bl_slope I; I = (bl - sl) / (R_cell + R_access); the follower current reaches its new value through a fast lag and a weighted slow tail | bl and cell voltage against current, and the follower current after a row change, of the clamp with one access device |
+| Clamp | bl = bl_zero + bl_slope I; I = (bl - sl) / (R_cell + R_access); the follower current reaches its new value through a fast lag and a weighted slow tail, and the cell current carries a decaying excess while bl returns from the previous row | bl and cell voltage against current, and the follower and cell currents after a row change, of the clamp with the column's sixteen access devices on bl |
 | Mirror | I_leg = ratio I_in + offset, with ratio and offset taken between their values at the low and the high tap by the load voltage; fast lag and slow tail | both legs at cells near both boundaries, and the leg current after a row change |
 | Load | C dV/dt = I_leg - V / R_L; each preset sets V to base + share V | R_L from the string, the node's pole from its own equation, and the preset level, from the load with the column's clock generator |
 | Reference string | V_lo and V_hi | the string at the reference current |
 | Window comparator | lo = V_load > V_lo + offset_lo and hi = V_load > V_hi + offset_hi, sampled on the comparator clock and valid after their delays | offset of each half by bisection and the delay at 5 mV |
 | Clock generator and registers | comparator clock, register clock, load reset and preset at their delays after each rising clk edge, and the first preset from ren; dout = hi and uflag = lo and not hi | delays of the column's own clock generator |
 
-The model bench compares the model's four boundaries with those of the transistor boundary decks, run once each without mismatch at the same corner, and prints the worst difference as model_agreement (limit 10 %). MODELFIGURES
+The model bench compares the model's four boundaries with those of the transistor boundary decks, run once each without mismatch at the same corner, and prints the worst difference as model_agreement (limit 10 %). In the CI of 0152ec2 it gave 5.6 % at tt, 18.8 % at ss, 9.88 % at ff and 6.89 % at sf, and the bench failed at fs (doc/figures.md lists the eight boundaries at each corner). At ss the transistors' range B low decision is taken 0.4 ns before the register clock and moves with the integration step, which no honest model follows. At fs the transistors' range A high boundary is not found at all. The model therefore serves the sequencer's testbench and the defect sweep, and its boundaries are not a substitute for the transistor runs.
 
 ## Bitline and source line faults
 

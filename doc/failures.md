@@ -182,3 +182,5 @@ The kick now meets its row at every corner, but the comparator bench still makes
 Each pair is model / transistors. At ss the range B low boundary is set by the register's timing, not by the analog settling. A 350 kOhm cell after the 30 kOhm row leaves the load 9 mV under V_lo, and the low latch falls 3.3 ns after the comparator clock, only 0.4 ns before the register clock. On the boundary deck's 5 ns step the register keeps the earlier 1 and the read counts as undefined, so above the boundary. With a 0.1 ns step the same read returns 0, and the load is then within 1.2 mV of the model's. The transistor boundary there therefore moves with the integration step, and the model, whose latch delay (3.5 ns at 5 mV) leaves the register its full setup time, cannot follow it.
 
 Two changes were tried and taken out. A clamp tail of negative weight, for the follower current that falls under its final value after an LRS row, brought range A low to within 2 % at tt and ss but to 21 % over at ff, where the column's mirror does not follow that dip although the front-end deck's mirror does. Fitting that tail at 0.6 and 1.0 of a period instead sent range B low to 13 % over at tt.
+
+**The model bench's comparator deck failed at fs.** In the clean-clone run of 0152ec2 the high half of the comparator decided 1 already on the first clock edge of the delay run, 5 mV under the offset that the bisection had just found on the second edge, so the deck found no rising edge of hi to time and the bench ended without its figure at fs. The first edge follows the operating point, where the preamplifier has not yet settled from its initial state. The transistor range A high boundary is not bracketed at fs either, so the row misses there in any case; a delay run whose first edge sits further below the offset is the next step.
