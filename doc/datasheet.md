@@ -50,7 +50,8 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 | Read timing | Range A | Range B | Run |
 |---|---|---|---|
-| Read time at ss, 1.62 V, -40 C (limit 30 and 100 ns) | see Characteristics | see Characteristics | readtime_a, readtime_b |
+| Read time at ss, 1.62 V, -40 C, worst case (limit 30 and 100 ns) | 37 ns (missed) | 89.75 ns | readtime_a, readtime_b, CI of 0152ec2 |
+| Read time at ss for the written states | 25 ns | 59.1 ns | readtime_a, readtime_b, CI of 0152ec2 |
 | Read period used by the pattern reads at every corner (1.62, 1.8 and 1.98 V) | 50 ns | 100 ns | read_a, read_b |
 | Address change after the ending edge | within 2 ns | within 2 ns | misuse |
 
