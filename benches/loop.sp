@@ -10,7 +10,7 @@ vbgs vbg_s 0 {vbg}
 rbg vbg_s vbg 1k
 
 * the read path, loop broken between the OTA output and the follower gate
-xread vdd 0 vbg iref bl 0 rngb 0 0 0 0 dout uflag vbp vbnb og fg readpath
+xread vdd 0 vbg iref bl 0 rngb 0 0 0 0 dout uflag vbp vbnb og fg bad readpath
 vprobe fg og dc 0 ac 1
 iprobe 0 og dc 0 ac 0
 iiref iref 0 2.52u

@@ -52,8 +52,8 @@ def supply(data):
     return float(numpy.max(data["v(ren)"]))
 
 
-def decode(data, vdd=None):
-    """Rows as (row, written, dout, uflag, kohm); edge j after ren rises ends the read of row j."""
+def decode(data, vdd=None, scan=0):
+    """Rows as (row, written, dout, uflag, kohm); edge 16 * scan + j after ren rises ends the read of row j."""
     time = data["time"]
     vdd = vdd or supply(data)
     half = vdd / 2
@@ -61,9 +61,9 @@ def decode(data, vdd=None):
     if len(start) != 1:
         raise ValueError(f"ren rises {len(start)} times, not once")
     edges = rising_edges(time, data["v(clk)"], half)
-    edges = edges[edges > start[0]]
+    edges = edges[edges > start[0]][scan * ROWS:]
     if len(edges) < ROWS:
-        raise ValueError(f"{len(edges)} clock edges after ren, {ROWS} needed")
+        raise ValueError(f"{len(edges)} clock edges in scan {scan} after ren, {ROWS} needed")
     period = float(numpy.median(numpy.diff(edges[:ROWS])))
     if time[-1] < edges[ROWS - 1] + period / 2:
         raise ValueError("the run ends before the last row's outputs settle")
@@ -80,11 +80,11 @@ def decode(data, vdd=None):
     return rows
 
 
-def errors(rows):
+def errors(rows, undefined_rows=UNDEFINED_ROWS):
     """Wrong dout on defined cells and wrong uflag on every cell."""
     count = 0
     for row, value, dout, uflag, _ in rows:
-        undefined = row in UNDEFINED_ROWS
+        undefined = row in undefined_rows
         count += int(uflag != undefined)
         count += int(not undefined and dout != value)
     return count

@@ -39,7 +39,7 @@ xenr 0 ren 0 0 vdd vdd enr sky130_fd_sc_hd__and2b_1
 xen 0 enr 0 0 vdd vdd en sky130_fd_sc_hd__or2_1
 xclock vdd 0 clk ren cclk dclk rst pre clockgen
 xdecode vdd 0 a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 decoder
-xread vdd 0 vbg iref bl 0 rngb cclk dclk rst pre dout uflag vbp vbnb gate gate readpath
+xread vdd 0 vbg iref bl 0 rngb cclk dclk rst pre dout uflag vbp vbnb gate gate bad readpath
 xwdrv vdd 0 bl sl 0 0 0 vdd rngb vbnb vdd wdrv
 xldout dout 0 0 vdrv vdrv dout_l sky130_fd_sc_hd__buf_1
 xluflag uflag 0 0 vdrv vdrv uflag_l sky130_fd_sc_hd__buf_1

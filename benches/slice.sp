@@ -25,7 +25,7 @@ riref iref 0 100meg
 
 xrng range_b 0 0 vdd vdd rngb sky130_fd_sc_hd__buf_1
 xclock vdd 0 clk ren cclk dclk rst pre clockgen
-xread vdd 0 vbg iref bl 0 rngb cclk dclk rst pre dout uflag vbp vbnb gate gate readpath
+xread vdd 0 vbg iref bl 0 rngb cclk dclk rst pre dout uflag vbp vbnb gate gate bad readpath
 xwdrv vdd 0 bl sl 0 0 0 vdd rngb vbnb vdd wdrv
 xldout dout 0 0 vdrv vdrv dout_l sky130_fd_sc_hd__buf_1
 xluflag uflag 0 0 vdrv vdrv uflag_l sky130_fd_sc_hd__buf_1

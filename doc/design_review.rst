@@ -141,6 +141,11 @@ Found while building
      - Serious
      - The bleed-bias copy has no cascode.
      - ``startup`` in both ranges at every corner.
+   * - Power-up sets stored cells
+     - powerup_b at ss: unbiased ramp sink, sl at 1.46 V snapped to vss by ren. 8 rows wrong.
+     - Serious
+     - Power-up reads as a missing bias: sl held low, keeper off.
+     - ``powerup_a``, ``powerup_b``.
    * - Bad inputs
      - ren and we high together; a read 5 ns after a set; an address change in mid-read; reference current or
        bandgap missing.

@@ -34,7 +34,9 @@ xpre start pulse vss vss vdd vdd pre sky130_fd_sc_hd__or2_1
 * waits with its word line off
 * after a reset sl is left to the weak ramp sink of the write driver until the next read or write, because
 * a fast fall would leave the floating cell nodes of the other rows high and set their cells
-.subckt writectl vdd vss ren we wd wr fo blh bll slh sll slk
+* while the bias is missing (bad), as through a power-up, the ramp sink has no current, so sl is held on its
+* strong pull-down and the keeper is off, whatever state the latch and the delay cells came up in
+.subckt writectl vdd vss ren we wd bad wr fo blh bll slh sll slk
 xwr ren we vss vss vdd vdd wr sky130_fd_sc_hd__and2b_1
 xwdl wd wr vss vss vdd vdd wdl sky130_fd_sc_hd__dlxtp_1
 xwd1 wr vss vss vdd vdd wd1 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -62,7 +64,7 @@ xblh wr wdl wd2 vss vss vdd vdd blh sky130_fd_sc_hd__and3_1
 xbld wr wdl wd3 vss vss vdd vdd bld sky130_fd_sc_hd__and3_1
 xslh wdl wr wd2 vss vss vdd vdd slh sky130_fd_sc_hd__and3b_1
 xsld wdl wr wd3 vss vss vdd vdd sld sky130_fd_sc_hd__and3b_1
-xramp wdl ren we vss vss vdd vdd ramp sky130_fd_sc_hd__nor3_1
+xramp wdl ren we bad vss vss vdd vdd ramp sky130_fd_sc_hd__nor4_1
 xsll sld ramp vss vss vdd vdd sll sky130_fd_sc_hd__nor2_1
 
 * sl keeper for the write end after a reset
@@ -110,9 +112,9 @@ xrng range_b vss vss vdd vdd rngb sky130_fd_sc_hd__buf_1
 xenr fo ren vss vss vdd vdd enr sky130_fd_sc_hd__and2b_1
 xen wr enr vss vss vdd vdd en sky130_fd_sc_hd__or2_1
 xclock vdd vss clk ren cclk dclk rst pre clockgen
-xwrite vdd vss ren we wd wr fo blh bll slh sll slk writectl
+xwrite vdd vss ren we wd bad wr fo blh bll slh sll slk writectl
 xdecode vdd vss a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 decoder
-xread vdd vss vbg iref bl fo rngb cclk dclk rst pre dout uflag vbp vbnb gate gate readpath
+xread vdd vss vbg iref bl fo rngb cclk dclk rst pre dout uflag vbp vbnb gate gate bad readpath
 xwdrv vdd vss bl sl blh bll slh sll rngb vbnb slk wdrv
 
 * access devices, W=7 keeps the drop at 40 uA near 12 mV and passes set current as a follower

@@ -1,5 +1,5 @@
 
-.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg
+.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg bad
 
 * clamp and mirror, og and fg tied by the level above
 xclamp vdd vss vbg bl fd og fg wr rngb vbp vbnb clamp

@@ -273,4 +273,8 @@ C {lab_pin.sym} 880 2870 0 0 {name=l_MKEEP3_d sig_type=std_logic lab=keep3}
 C {lab_pin.sym} 840 2840 0 0 {name=l_MKEEP3_g sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 2810 0 0 {name=l_MKEEP3_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 2840 0 0 {name=l_MKEEP3_b sig_type=std_logic lab=vdd}
-T {bias detector: four vbnb units sink 1 uA against a keeper of 70 to 240 nA, so nobias rises only when iref is missing} 40 2650 0 0 0.2 0.2 {}
+T {bias detector: four vbnb units sink 1 uA against a keeper of 70 to 240 nA, so nobias rises only when the bias is missing} 40 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 2600 0 0 {name=CUP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 2570 0 0 {name=l_CUP_c0 sig_type=std_logic lab=nobias}
+C {lab_pin.sym} 1120 2630 0 0 {name=l_CUP_c1 sig_type=std_logic lab=vdd}
+T {about 50 fF: nobias rides up with vdd, so a power-up reads as a missing bias until vbnb pulls it down} 1080 2650 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ vpre pre vss 0
 rsl sl vss 1
 .ends wdrv
 
-.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg
+.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg bad
 vbl held vss 0.2
 vsense held bl 0
 bhigh high vss v = {vdd}*(i(vsense) > {ihigh} ? 1 : 0)

@@ -1,7 +1,7 @@
 * test fake for the clamp loop: gain 1000 with poles at 10 kHz and at g2/(2 pi 9.24 pF), g2 = 1 mS + kpole times
 * the bitline current, and an ideal follower from fg to bl
 
-.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg
+.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg bad
 vref ref vss 0.2
 g1 n1 vss bl ref 1m
 r1 n1 vss 1meg

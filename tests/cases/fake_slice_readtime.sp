@@ -18,7 +18,7 @@ bwl1 wl1 vss v = {vdd}*((v(en) > 0.9 && v(a0) > 0.9) ? 1 : 0)
 rsl sl vss 1
 .ends wdrv
 
-.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg
+.subckt readpath vdd vss vbg iref bl wr rngb cclk dclk rst pre dout uflag vbp vbnb og fg bad
 vbl held vss 0.2
 vsense held bl 0
 bsense sense vss v = 1e5*max(i(vsense), 0)

@@ -1,0 +1,52 @@
+"""Judge the second scan of the power-up read and the state that the power-up left in each cell."""
+
+import os
+import sys
+
+import numpy
+
+import readout
+
+UNDEFINED_ROWS = (3, 8, 13)
+JUDGED_SCAN = 1
+
+
+def wrong_reads(rows, undefined_rows=UNDEFINED_ROWS):
+    """Rows whose dout (defined cells) or uflag (every cell) is wrong, each counted once."""
+    return sum(readout.errors([row], undefined_rows) > 0 for row in rows)
+
+
+def state_moved_pct(data):
+    """Largest change of any cell's disc density over the run; the state node holds its natural log."""
+    worst = 0.0
+    for row in range(readout.ROWS):
+        state = data[f"v(ncell{row}#state)"]
+        worst = max(worst, abs(float(numpy.exp(state[-1] - state[0])) - 1.0))
+    return 100.0 * worst
+
+
+def sl_peak(data):
+    return float(numpy.max(data["v(sl)"]))
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        data = readout.load(os.path.join(folder, "powerup.dat"))
+        rows = readout.decode(data, scan=JUDGED_SCAN)
+        moved = state_moved_pct(data)
+        peak = sl_peak(data)
+    except (OSError, ValueError, KeyError) as problem:
+        print(f"powerup: {problem}", file=sys.stderr)
+        return 1
+    for row, value, dout, uflag, kohm in rows:
+        state = "undefined" if row in UNDEFINED_ROWS else "defined"
+        print(f"* row {row:2d} {state:9s} stored {value} dout {dout} uflag {uflag} {kohm:9.2f} kOhm")
+    print(f"wrong_reads = {wrong_reads(rows)}")
+    print(f"state_moved_pct = {moved:.4g}")
+    print(f"sl_peak_mv = {peak * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

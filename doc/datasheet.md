@@ -59,6 +59,8 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 A write takes we high with ren low. wd selects SET (1) or RESET (0). The write driver slews sl and bl, so the cells of the other rows, whose nodes float, are not disturbed. Every write ends with bl held at vss for 5 to 10 ns before the clamp takes bl back. After a RESET, sl is left on a weak ramp sink until the next read or write.
 
+The ramp sink takes its current from the reference bias, which starts only as vdd passes about 1.2 V. While the bias detector reports a missing bias, through a power-up until the bias has started and whenever iref is missing, sl is held on its strong pull-down instead and the sl keeper is off. A power-up therefore leaves the stored cells as they were written, whatever state the write latch and the write-end delay cells come up in. Reads may start with ren raised as the supply arrives, and are right once the read path has settled (see Characteristics).
+
 | Write timing | Range A | Range B | Run |
 |---|---|---|---|
 | we high time used by the pattern writes at every corner | 100 ns | 300 ns | read_a, read_b |
@@ -95,6 +97,7 @@ The figures below come from the clean-clone `.ci/run` of revision 0152ec2 ("CI o
 | Range B high boundary | 2.016 to 3.024 uA | mean 2.59 to 2.83 uA, 3 sigma up to 3.46 uA | missed |
 | Clamp loop phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | met |
 | Power-up settling after enable | 2 us | 1.2 to 1.4 us | met |
+| Written cells read after a power-up (1 us ramp, ren raised at its top, no write, second scan of 16 rows) | 0 wrong reads | 0 at every corner in both ranges | met |
 | Supply current, tt, range A, a read every 50 ns | 150 uA | 84.6 uA | met |
 | Model boundaries against the transistors | 10 % | 5.6 % tt, 18.8 % ss, 9.88 % ff, 6.89 % sf; the bench fails at fs | missed at ss and fs |
 | Comparator decisions at 2 mV and after a 1.1 V input | 0 errors | 0 at every corner | met |

@@ -42,6 +42,8 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **With the reference current missing, HRS reads returned 1 at ff and fs.** The bench takes iref away and leaves the 100 MOhm of its source, so the bias falls to about 1/200 of its value. The load and both taps then sit within 2 mV of vss, the preamps have no tail current, and the latches decided on their own history (2 of 6 HRS reads returned 1 at ff). A bias detector now sits in the reference block: four vbnb units sink about 1 uA against a keeper of four W=0.42 L=20 PMOS in series (70 to 240 nA over the corners), so its node rises only when iref is missing. The read path then holds dout at 0 and raises uflag.
 
+**A power-up set the stored cells.** A written checkerboard, powered up from 0 V in 1 us with ren raised at the top of the ramp and no write, read 8 rows wrong in range B at ss and 6 at sf, and 6 in range A at ss (signoff sim of powerup_b and powerup_a on the circuit before the fix, with the write latch started at 0 and the write-end delay cells at 1). vbnb stays near 0 V until vdd passes about 1.2 V, so the ramp sink on sl had no current, and the keeper conducted while its gate lagged the supply and while the delay cells still held 1. sl rose to 1.46 V, the floating cell nodes followed it through their cells, and when ren turned on the strong pull-down every HRS cell saw a set pulse (N_disc up to 46 times its stored value). Without the start states the latch came up at 1 at ss, which holds sl, and at 0 at sf, where the Miller capacitor and the driver wells alone lifted sl to 0.8 V and moved the HRS cells by a factor of 7. The bias detector now has 50 fF from vdd to its output, so it reports a missing bias from the start of a power-up until vbnb pulls it down, and the write control treats a missing bias as it treats a read: the ramp state is off, sl stays on its strong pull-down and the keeper is off. sl still rises to about 0.57 V at ss and sf while vdd passes 1 V, where the PMOS devices begin to conduct before the logic can raise the pull-down's gate, and is pulled to vss within 40 ns. With the same start states every row reads right in both ranges at all five corners, and no cell moves by more than 0.02 %, in signoff sim of the fixed circuit. A run of powerup_b at ss with the step halved to 0.25 ns gave the same reads.
+
 ## Tools and benches
 
 **dlygate4sd3_1 stops ngspice at ss and -40 C.** The kit's pfet_01v8_hvt bin inside that cell fails BSIM4's parameter check there. The delay chains use clkdlybuf4s50_1.
