@@ -29,8 +29,8 @@ Each figure names its run and whether it came from the schematic or an extracted
 |---|---|---|---|
 | Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners | read_a, CI of 0152ec2 |
 | Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 2 at sf, HRS rows read right after an LRS row | read_b, CI of 0152ec2 |
-| Read time, range A, ss | 30 ns | 37 ns for the 50 kOhm limit cell after an open row, 25 ns for the written states | readtime_a, CI of 0152ec2 |
-| Read time, range B, ss | 100 ns | 89.75 ns at worst, 59.1 ns for the written states | readtime_b, CI of 0152ec2 |
+| Read time, range A, ss | 30 ns | 37 ns with the comparator's schematic for the 50 kOhm limit cell after an open row (25 ns for the written states); 94 ns with the extracted comparator (signoff sim of 158760a) | readtime_a, CI of 0152ec2 |
+| Read time, range B, ss | 100 ns | 89.75 ns at worst with the comparator's schematic (59.1 ns for the written states); missed with the extracted comparator, where a first read after ren of a 250 kOhm cell after an open row fails at 100 ns | readtime_b, CI of 0152ec2 |
 | Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV over every corner and both ranges | vcell, CI of 0152ec2 |
 | Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.38 to 3.01 uA, 3 sigma from 1.67 to 4.36 uA (both at sf) | bound_a, 20 samples, CI of 0152ec2 |
 | Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 15.5 uA at tt, ss, ff and sf, 3 sigma up to 19.3 uA (ss); 13 of 20 fs samples not bracketed | bound_a, 20 samples, CI of 0152ec2 |
@@ -39,7 +39,7 @@ Each figure names its run and whether it came from the schematic or an extracted
 | Clamp phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | loop, CI of 0152ec2 |
 | Power-up settling | 2 us | 1.2 to 1.4 us at all five corners in both ranges | startup, CI of 0152ec2 |
 | Written cells after a power-up, ren raised at the top of a 1 us ramp | 0 wrong reads | 0 at all five corners in both ranges | powerup_a and powerup_b, CI of 0152ec2 |
-| Supply current, tt, range A every 50 ns | 150 uA | 84.6 uA | power, CI of 0152ec2 |
+| Supply current, tt, range A every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more | power, CI of 0152ec2 |
 | Comparator decisions and kick | 0 errors, 1 mV | 0 errors at every corner; kick 0.05 to 0.88 mV (ff) | comparator, CI of 0152ec2 |
 | Preamp gain | no row | 5.40 at tt, 6.96 at ss, 4.26 at ff, 6.20 at sf, 4.82 at fs | comparator, CI of 0152ec2 |
 | sl and bl within the rails | 100 mV | range A 29.2 to 42.2 mV, range B 40.1 to 63.5 mV over the corners | read_a and read_b, CI of 0152ec2 |
@@ -52,7 +52,7 @@ Each figure names its run and whether it came from the schematic or an extracted
 | Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.48 ns (slow), 0.11 ns (fast) | seq_flow (routed netlist), CI of 0152ec2 |
 | Sequencer routing violations | 0 | 0 | seq_flow (routed netlist), CI of 0152ec2 |
 
-The range A read time, the four boundaries, two range B reads at sf and the model's agreement at ss and fs miss. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss). The mirror's units went from L=1 to L=0.5 with a range B input bleed, which lets range B settle within the read after an LRS row (the fs boundaries are found again and the range A read time fell from 43 to 37 ns), but the single A unit now spreads the ratio by 6 % sigma at tt, which the bleed multiplies at the range A low boundary. An HRS row read right after an LRS row can still return 1 at sf, and its cause is not found. All of these stand in `signoff/pending`, with the attempts in `doc/failures.md`.
+The range A read time, the four boundaries, two range B reads at sf and the model's agreement at ss and fs miss, and with the extracted comparator, which the read-time row of the specification asks for, the range B read time misses as well. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss). The mirror's units went from L=1 to L=0.5 with a range B input bleed, which lets range B settle within the read after an LRS row (the fs boundaries are found again and the range A read time fell from 43 to 37 ns), but the single A unit now spreads the ratio by 6 % sigma at tt, which the bleed multiplies at the range A low boundary. An HRS row read right after an LRS row can still return 1 at sf, and its cause is not found. All of these stand in `signoff/pending`, with the attempts in `doc/failures.md`.
 
 The drawn blocks' own configurations:
 

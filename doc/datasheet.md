@@ -23,7 +23,7 @@ Each class boundary is a ratio of the cell current to the reference current, bec
 | clk | input | Read strobe. Each rising edge while ren is high ends one read and starts the next |
 | dout | output | Registered result: 1 for an LRS cell, 0 for HRS and for an undefined cell |
 | uflag | output | Registered flag: high for an undefined cell |
-| int0 to int15 | analog | Bottom terminal of each access device, to the cell of that row |
+| int0 to int15 | analog | Bottom terminal of each access device, to the te terminal of the cell of that row (be on sl). SET drives intK above sl, RESET drives sl above intK |
 | sl | analog | Source line, the other terminal of every cell |
 
 All logic inputs are sky130_fd_sc_hd levels on vdd. dout and uflag are driven by sky130_fd_sc_hd gates.
@@ -50,8 +50,8 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 | Read timing | Range A | Range B | Run |
 |---|---|---|---|
-| Read time at ss, 1.62 V, -40 C, worst case (limit 30 and 100 ns) | 37 ns (missed) | 89.75 ns | readtime_a, readtime_b, CI of 0152ec2 |
-| Read time at ss for the written states | 25 ns | 59.1 ns | readtime_a, readtime_b, CI of 0152ec2 |
+| Read time at ss, 1.62 V, -40 C, worst case (limit 30 and 100 ns) | 37 ns with the comparator's schematic, 94 ns with the extracted comparator (signoff sim of 158760a), missed | 89.75 ns with the comparator's schematic; missed with the extracted comparator (a first read after ren of a 250 kOhm cell after an open row fails at 100 ns) | readtime_a, readtime_b, CI of 0152ec2 |
+| Read time at ss for the written states, comparator schematic | 25 ns | 59.1 ns | readtime_a, readtime_b, CI of 0152ec2 |
 | Read period used by the pattern reads at every corner (1.62, 1.8 and 1.98 V) | 50 ns | 100 ns | read_a, read_b |
 | Address change after the ending edge | within 2 ns | within 2 ns | misuse |
 
@@ -67,6 +67,7 @@ The ramp sink takes its current from the reference bias, which starts only as vd
 | Write period used by the pattern writes | 200 ns | 500 ns | read_a, read_b |
 | we falling to ren rising after a RESET (write-to-read time) | 125 ns | 225 ns | read_a, read_b (row 0 read after the reset of row 15) |
 | we falling to ren rising after a SET | 5 ns | not run | misuse (an HRS row read right after a SET of another row) |
+| Address held after we falls | 2 ns | not run at 2 ns (the pattern writes hold it 195 ns) | misuse, read_b |
 
 The write-to-read times are those at which the pattern benches read row 0 right after the RESET of row 15 at every corner. Shorter times after a RESET were not run. A read asked for while the write end is still running waits with its word line off.
 
@@ -88,8 +89,8 @@ The figures below come from the clean-clone `.ci/run` of revision 0152ec2 ("CI o
 |---|---|---|---|
 | Pattern read, range A (checkerboard and three undefined cells) | 0 errors | 0 at every corner | met |
 | Pattern read, range B | 0 errors | 0 at tt, ss, ff and fs, 2 at sf (HRS rows read right after an LRS row) | missed at sf |
-| Read time at ss, range A | 30 ns | 37 ns (50 kOhm limit cell after an open row), 25 ns for written states | missed |
-| Read time at ss, range B | 100 ns | 89.75 ns | met |
+| Read time at ss, range A | 30 ns | 37 ns with the comparator's schematic (50 kOhm limit cell after an open row, 25 ns for written states), 94 ns with the extracted comparator (signoff sim of 158760a) | missed |
+| Read time at ss, range B | 100 ns | 89.75 ns with the comparator's schematic; with the extracted comparator a first read after ren of a 250 kOhm cell after an open row fails at 100 ns | missed with the extracted comparator |
 | Voltage across the cell, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV | met |
 | Range A low boundary, mean ±3 sigma of 20 samples | 2.24 to 3.36 uA | mean 2.38 to 3.01 uA, 3 sigma from 1.67 to 4.36 uA | missed |
 | Range A high boundary | 10.08 to 15.12 uA | mean 14.2 to 15.5 uA, 3 sigma up to 19.3 uA; 13 of 20 fs samples not bracketed | missed |
@@ -98,7 +99,7 @@ The figures below come from the clean-clone `.ci/run` of revision 0152ec2 ("CI o
 | Clamp loop phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | met |
 | Power-up settling after enable | 2 us | 1.2 to 1.4 us | met |
 | Written cells read after a power-up (1 us ramp, ren raised at its top, no write, second scan of 16 rows) | 0 wrong reads | 0 at every corner in both ranges | met |
-| Supply current, tt, range A, a read every 50 ns | 150 uA | 84.6 uA | met |
+| Supply current, tt, range A, a read every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more, and a written LRS cell is 4.0 to 4.8 kOhm | met for that data |
 | Model boundaries against the transistors | 10 % | 5.6 % tt, 18.8 % ss, 9.88 % ff, 6.89 % sf; the bench fails at fs | missed at ss and fs |
 | Comparator decisions at 2 mV and after a 1.1 V input | 0 errors | 0 at every corner | met |
 | Load-node kick within 1 ns of a clock edge | 1 mV | 0.05 to 0.88 mV | met |
@@ -183,12 +184,12 @@ The strobe that closes row 15 is the 16th. On the edge that samples row 15, `col
 
 ### Wait counts
 
-| Range | Read time needed | Least wait | Default | Read window at the default |
+| Range | Read time needed | Least wait, with the comparator's schematic | Default, timed with the comparator's schematic | Read window at the default |
 |---|---|---|---|---|
 | A | 30 ns | 2 cycles | 3 cycles | 60 ns |
 | B | 100 ns | 5 cycles | 6 cycles | 120 ns |
 
-The wait of the scan's range is read when the scan starts and again at every strobe, so it must be held stable during a scan. A wait of 0 or 1 is taken as 2, because the strobe needs one low cycle between reads. Note that the column's read time row is not met in range A at ss (see the column's results), and the default of 3 cycles leaves room for that.
+The wait of the scan's range is read when the scan starts and again at every strobe, so it must be held stable during a scan. A wait of 0 or 1 is taken as 2, because the strobe needs one low cycle between reads. With the comparator's schematic the column's range A read time at ss is 37 ns, which the default of 3 cycles covers. With the extracted comparator at ss, a wait of 2 cycles in range A and a wait of 5 cycles in range B read wrong, and the worst range A read (94 ns) exceeds the 60 ns of the default.
 
 ### Reset
 
@@ -223,7 +224,7 @@ The misuse bench applies inputs outside the rules above at every corner. The col
 | Case | What the column does |
 |---|---|
 | ren and we high together, wd 1, on an HRS row | The read takes precedence and no write is made; the HRS cell moves by less than 2 % and reads 0 |
-| An HRS row read 5 ns after a SET of another row | The read waits for the write end; the HRS cell is not set and reads 0 |
+| An HRS row read 5 ns after a SET of another row, its address applied 2 ns after we falls | The read waits for the write end; the HRS cell is not set and reads 0. With the address changed as we falls, the newly addressed HRS cell was partly set before its read at tt, ss and ff, though it still read 0 |
 | Address change 25 ns into a read | That read alone is wrong; the reads before and after it are right |
 | Reference current missing | A bias detector holds dout at 0 and raises uflag on every read |
 | Bandgap voltage missing | No HRS read returns 1 |
