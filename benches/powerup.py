@@ -39,9 +39,7 @@ def main(argv):
     except (OSError, ValueError, KeyError) as problem:
         print(f"powerup: {problem}", file=sys.stderr)
         return 1
-    for row, value, dout, uflag, kohm in rows:
-        state = "undefined" if row in UNDEFINED_ROWS else "defined"
-        print(f"* row {row:2d} {state:9s} stored {value} dout {dout} uflag {uflag} {kohm:9.2f} kOhm")
+    readout.print_rows(rows, UNDEFINED_ROWS)
     print(f"wrong_reads = {wrong_reads(rows)}")
     print(f"state_moved_pct = {moved:.4g}")
     print(f"sl_peak_mv = {peak * 1e3:.4g}")

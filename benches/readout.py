@@ -90,6 +90,13 @@ def errors(rows, undefined_rows=UNDEFINED_ROWS):
     return count
 
 
+def print_rows(rows, undefined_rows=UNDEFINED_ROWS):
+    """One comment line a row, for the run log."""
+    for row, value, dout, uflag, kohm in rows:
+        state = "undefined" if row in undefined_rows else "defined"
+        print(f"* row {row:2d} {state:9s} written {value} dout {dout} uflag {uflag} {kohm:9.2f} kOhm")
+
+
 def rail_excursion(data, vdd=None):
     """Largest excursion of sl or bl above vdd or below vss over the whole run, in volts."""
     vdd = vdd or supply(data)
@@ -109,9 +116,7 @@ def main(argv):
     except (OSError, ValueError, KeyError) as problem:
         print(f"readout: {problem}", file=sys.stderr)
         return 1
-    for row, value, dout, uflag, kohm in rows:
-        state = "undefined" if row in UNDEFINED_ROWS else "defined"
-        print(f"* row {row:2d} {state:9s} written {value} dout {dout} uflag {uflag} {kohm:9.2f} kOhm")
+    print_rows(rows)
     for row, value, dout, uflag, kohm in rows:
         print(f"row{row}_kohm = {kohm:.4g}")
     print(f"errors = {errors(rows)}")

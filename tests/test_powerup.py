@@ -3,6 +3,7 @@ import pytest
 
 import powerup
 import readout
+import waves
 
 VDD = 1.62
 PERIOD = 100e-9
@@ -94,11 +95,7 @@ def test_largest_state_change_is_taken_in_either_order():
 
 def test_sl_peak_is_printed_in_millivolts(tmp_path, capsys):
     data = waveforms([expected_bits()] * 2, sl_peak=0.93)
-    names = list(data)
-    table = numpy.column_stack([data[name] for name in names])
-    bare = [name[2:-1] if name.startswith("v(") else name for name in names]
-    bare = [name[2:-1] + "#branch" if name.startswith("i(") else name for name in bare]
-    numpy.savetxt(tmp_path / "powerup.dat", table, header=" ".join(bare), comments="")
+    waves.write_table(tmp_path / "powerup.dat", data)
     assert powerup.main(["powerup", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "sl_peak_mv = 930" in printed

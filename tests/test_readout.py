@@ -2,6 +2,7 @@ import numpy
 import pytest
 
 import readout
+import waves
 
 VDD = 1.8
 PERIOD = 50e-9
@@ -115,10 +116,6 @@ def test_missing_bitline_fails():
 def test_excursion_is_printed_in_millivolts(tmp_path, capsys):
     data = waveforms(*expected_bits())
     data["v(sl)"][100] = VDD + 0.3
-    names = list(data)
-    table = numpy.column_stack([data[name] for name in names])
-    bare = [name[2:-1] if name.startswith("v(") else name for name in names]
-    bare = [name[2:-1] + "#branch" if name.startswith("i(") else name for name in bare]
-    numpy.savetxt(tmp_path / "read.dat", table, header=" ".join(bare), comments="")
+    waves.write_table(tmp_path / "read.dat", data)
     assert readout.main(["readout", str(tmp_path)]) == 0
     assert "rail_excursion_mv = 300" in capsys.readouterr().out
