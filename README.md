@@ -23,44 +23,44 @@ The clamp, the mirror and the window comparator are drawn in Magic by one script
 
 ## Results
 
-Each figure names its run and whether it came from the schematic or an extracted layout. "CI of 0152ec2" is the `signoff run` of `.ci/run` on a clean clone of revision 0152ec2, whose circuits, benches, model and logic are those of this revision (later commits change only text, pending reasons and the generated datasheet tables). The datasheet (`doc/datasheet.md`) gives the same results as a reference manual, and `doc/figures.md` every row at every corner. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic, because the extracted comparator's preamplifiers and latches are still too slow in the column (see `signoff/pending`). The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`, and rows that miss stand in `signoff/pending` with their reasons and attempts.
+Each figure names its run and whether it came from the schematic or an extracted layout. "CI of c1da9d3" is the `signoff run` of `.ci/run` on a clean clone of revision c1da9d3, whose circuits, benches, model and logic are those of this revision (later commits change only text, pending reasons and the generated datasheet tables). The datasheet (`doc/datasheet.md`) gives the same results as a reference manual, and `doc/figures.md` every row at every corner. The column benches of `signoff/rapwin.toml` take the extracted clamp and mirror and the comparator's schematic, because the extracted comparator's preamplifiers and latches are still too slow in the column (see `signoff/pending`). The full table at every corner is left in `build/signoff/NAME/spec/table.md` by `make check`, and rows that miss stand in `signoff/pending` with their reasons and attempts.
 
 | Row | Limit | Result (schematic, with the extracted clamp and mirror) | Run |
 |---|---|---|---|
-| Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners | read_a, CI of 0152ec2 |
-| Pattern read, range B, typical and corners | 0 errors | 0 errors at tt, ss, ff and fs; 2 at sf, HRS rows read right after an LRS row | read_b, CI of 0152ec2 |
-| Read time, range A, ss | 30 ns | 37 ns with the comparator's schematic for the 50 kOhm limit cell after an open row (25 ns for the written states); 94 ns with the extracted comparator (signoff sim of 158760a) | readtime_a, CI of 0152ec2 |
-| Read time, range B, ss | 100 ns | 89.75 ns at worst with the comparator's schematic (59.1 ns for the written states); missed with the extracted comparator, where a first read after ren of a 250 kOhm cell after an open row fails at 100 ns | readtime_b, CI of 0152ec2 |
-| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV over every corner and both ranges | vcell, CI of 0152ec2 |
-| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.38 to 3.01 uA, 3 sigma from 1.67 to 4.36 uA (both at sf) | bound_a, 20 samples, CI of 0152ec2 |
-| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.2 to 15.5 uA at tt, ss, ff and sf, 3 sigma up to 19.3 uA (ss); 13 of 20 fs samples not bracketed | bound_a, 20 samples, CI of 0152ec2 |
-| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.47 to 0.63 uA, 3 sigma from 0.20 uA (ss) to 1.00 uA (sf); 6 of 100 samples not bracketed | bound_b, 20 samples, CI of 0152ec2 |
-| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.59 to 2.83 uA, 3 sigma up to 3.46 uA (fs) | bound_b, 20 samples, CI of 0152ec2 |
-| Clamp phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | loop, CI of 0152ec2 |
-| Power-up settling | 2 us | 1.2 to 1.4 us at all five corners in both ranges | startup, CI of 0152ec2 |
-| Written cells after a power-up, ren raised at the top of a 1 us ramp | 0 wrong reads | 0 at all five corners in both ranges | powerup_a and powerup_b, CI of 0152ec2 |
-| Supply current, tt, range A every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more | power, CI of 0152ec2 |
-| Comparator decisions and kick | 0 errors, 1 mV | 0 errors at every corner; kick 0.05 to 0.88 mV (ff) | comparator, CI of 0152ec2 |
-| Preamp gain | no row | 5.40 at tt, 6.96 at ss, 4.26 at ff, 6.20 at sf, 4.82 at fs | comparator, CI of 0152ec2 |
-| sl and bl within the rails | 100 mV | range A 29.2 to 42.2 mV, range B 40.1 to 63.5 mV over the corners | read_a and read_b, CI of 0152ec2 |
-| Misuse rows | see `signoff/rapwin.toml` | all met at every corner | misuse, CI of 0152ec2 |
-| Bench cell rows | see `signoff/rapwin.toml` | all met at every corner | cell, CI of 0152ec2 |
-| Model boundaries against the transistors | 10 % | 5.6 % at tt, 18.8 % at ss, 9.88 % at ff, 6.89 % at sf; the bench fails at fs (model against the schematic with the extracted clamp and mirror) | model, CI of 0152ec2 |
-| Sequencer testbench | 0 failures | 0 failures against the column model with its parameters from block runs at tt; the planted first-address fault is caught | seq_bench (model), CI of 0152ec2 |
-| Sequencer outputs after reset | 0 unknown | 0 on the RTL and on the synthesised netlist | seq_reset, CI of 0152ec2 |
-| Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns | 13.09 ns (slow), 15.05 ns (fast) | seq_flow (routed netlist), CI of 0152ec2 |
-| Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.48 ns (slow), 0.11 ns (fast) | seq_flow (routed netlist), CI of 0152ec2 |
-| Sequencer routing violations | 0 | 0 | seq_flow (routed netlist), CI of 0152ec2 |
+| Pattern read, range A, typical and corners | 0 errors | 0 errors at all five corners | read_a, CI of c1da9d3 |
+| Pattern read, range B, typical and corners | 0 errors | 0 errors at all five corners | read_b, CI of c1da9d3 |
+| Read time, range A, ss | 30 ns | 37 ns with the comparator's schematic for the 50 kOhm limit cell after an open row (25 ns for the written states); 94 ns with the extracted comparator (signoff sim of 158760a) | readtime_a, CI of c1da9d3 |
+| Read time, range B, ss | 100 ns | 89.75 ns at worst with the comparator's schematic (59.1 ns for the written states); missed with the extracted comparator, where a first read after ren of a 250 kOhm cell after an open row fails at 100 ns | readtime_b, CI of c1da9d3 |
+| Cell voltage, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV over every corner and both ranges | vcell, CI of c1da9d3 |
+| Range A low boundary, 3 sigma | 2.24 to 3.36 uA | mean 2.38 (fs) to 3.06 uA (sf), 3 sigma from 1.47 uA (fs) to 4.31 uA (sf) | bound_a, 20 samples, CI of c1da9d3 |
+| Range A high boundary, 3 sigma | 10.08 to 15.12 uA | mean 14.3 to 15.5 uA at tt, ss, ff and sf, 3 sigma up to 19.7 uA (ss); 12 of 20 fs samples and 1 ss sample not bracketed | bound_a, 20 samples, CI of c1da9d3 |
+| Range B low boundary, 3 sigma | 0.448 to 0.672 uA | mean 0.47 to 0.62 uA, 3 sigma from 0.23 to 1.01 uA (both at sf); 6 of 100 samples not bracketed | bound_b, 20 samples, CI of c1da9d3 |
+| Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.60 to 2.83 uA, 3 sigma up to 3.56 uA (ss) | bound_b, 20 samples, CI of c1da9d3 |
+| Clamp phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | loop, CI of c1da9d3 |
+| Power-up settling | 2 us | 1.2 to 1.4 us at all five corners in both ranges | startup, CI of c1da9d3 |
+| Written cells after a power-up, ren raised at the top of a 1 us ramp | 0 wrong reads | 0 at all five corners in both ranges | powerup_a and powerup_b, CI of c1da9d3 |
+| Supply current, tt, range A every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more | power, CI of c1da9d3 |
+| Comparator decisions and kick | 0 errors, 1 mV | 0 errors at every corner; kick 0.05 to 0.88 mV (ff) | comparator, CI of c1da9d3 |
+| Preamp gain | no row | 5.40 at tt, 6.96 at ss, 4.26 at ff, 6.20 at sf, 4.82 at fs | comparator, CI of c1da9d3 |
+| sl and bl within the rails | 100 mV | range A 29.3 to 42.3 mV, range B 39.7 to 63.5 mV over the corners | read_a and read_b, CI of c1da9d3 |
+| Misuse rows | see `signoff/rapwin.toml` | all met at every corner | misuse, CI of c1da9d3 |
+| Bench cell rows | see `signoff/rapwin.toml` | all met at every corner | cell, CI of c1da9d3 |
+| Model boundaries against the transistors | 10 % | 5.6 % at tt, 6.01 % at ss, 9.88 % at ff, 3.96 % at sf; the bench fails at fs (model against the schematic with the extracted clamp and mirror) | model, CI of c1da9d3 |
+| Sequencer testbench | 0 failures | 0 failures against the column model with its parameters from block runs at tt; the planted first-address fault is caught | seq_bench (model), CI of c1da9d3 |
+| Sequencer outputs after reset | 0 unknown | 0 on the RTL and on the synthesised netlist | seq_reset, CI of c1da9d3 |
+| Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns | 13.09 ns (slow), 15.05 ns (fast) | seq_flow (routed netlist), CI of c1da9d3 |
+| Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.48 ns (slow), 0.11 ns (fast) | seq_flow (routed netlist), CI of c1da9d3 |
+| Sequencer routing violations | 0 | 0 | seq_flow (routed netlist), CI of c1da9d3 |
 
-The range A read time, the four boundaries, two range B reads at sf and the model's agreement at ss and fs miss, and with the extracted comparator, which the read-time row of the specification asks for, the range B read time misses as well. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss). The mirror's units went from L=1 to L=0.5 with a range B input bleed, which lets range B settle within the read after an LRS row (the fs boundaries are found again and the range A read time fell from 43 to 37 ns), but the single A unit now spreads the ratio by 6 % sigma at tt, which the bleed multiplies at the range A low boundary. An HRS row read right after an LRS row can still return 1 at sf, and its cause is not found. All of these stand in `signoff/pending`, with the attempts in `doc/failures.md`.
+The range A read time, the four boundaries and the model's agreement at fs miss, and with the extracted comparator, which the read-time row of the specification asks for, the range B read time misses as well. The high decision waits for the load to settle from the preset at V_lo (R_L C near 20 ns at ss). The mirror's units went from L=1 to L=0.5 with a range B input bleed, which lets range B settle within the read after an LRS row (the fs boundaries are found again and the range A read time fell from 43 to 37 ns), but the single A unit now spreads the ratio by 6 % sigma at tt, which the bleed multiplies at the range A low boundary. The boundary samples of this run draw their mismatch differently from those of earlier runs, because the bias detector's MIM capacitor takes a draw of its own. Earlier runs read an HRS row right after an LRS row as 1 at sf, which did not occur in this run, and its cause was not found. The misses stand in `signoff/pending`, with the attempts in `doc/failures.md`.
 
 The drawn blocks' own configurations:
 
 | Block | Row | Limit | Result (extracted) | Run |
 |---|---|---|---|---|
-| clamp | clamp_loop_margin | 50 degrees | 62.7 degrees at worst (ff, range B); DRC clean, LVS match; SIGNOFF PASS | `signoff run signoff/clamp.toml`, CI of 0152ec2 |
-| mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.2035, 0.167 to 0.240 at tt with W=8 L=0.5 units (0.177 to 0.223 with the L=1 units of 8878a8a); DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml`, CI of 0152ec2 |
-| comparator | comparator_offset | +-8 mV, 3 sigma | -4.91 to +8.06 mV at tt (signoff judges tt alone), against -10.52 to +10.29 mV on 3e5d9de before the preamplifier outputs were shielded; DRC clean, LVS match | `signoff run signoff/comparator.toml`, CI of 0152ec2 |
+| clamp | clamp_loop_margin | 50 degrees | 62.7 degrees at worst (ff, range B); DRC clean, LVS match; SIGNOFF PASS | `signoff run signoff/clamp.toml`, CI of c1da9d3 |
+| mirror | mirror_ratio_a | 0.188 to 0.212, 3 sigma | mean 0.2035, 0.167 to 0.240 at tt with W=8 L=0.5 units (0.177 to 0.223 with the L=1 units of 8878a8a); DRC clean, LVS match, drain-swap fault caught | `signoff run signoff/mirror.toml`, CI of c1da9d3 |
+| comparator | comparator_offset | +-8 mV, 3 sigma | -4.91 to +8.06 mV at tt (signoff judges tt alone), against -10.52 to +10.29 mV on 3e5d9de before the preamplifier outputs were shielded; DRC clean, LVS match | `signoff run signoff/comparator.toml`, CI of c1da9d3 |
 
 A sweep of bridges and shorts on bl and sl on the model, with points read on the transistors, is recorded in `defects/results.md` (`make defects`, outside CI). Runs at the corner crossings that the locked corners leave out (slow and cold, fast and hot at 1.62 V, passives against devices) are recorded in `crossings/results.md` and run by `make crossings`, outside CI.
 
@@ -79,7 +79,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make defects` | Sweeps bridges and shorts on bl and sl on the column model at -40, 25 and 100 C, reads a few points on the transistors, and writes `defects/results.md` and `defects/sweep.png`, outside CI |
 | `make datasheet RUN="..."` | Writes the datasheet's generated tables (`doc/figures.md`) and plots from the reports of the last `make check`, and reruns one typical read for its waveform plot; needs matplotlib |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision 0152ec2 on 8 cores took 39 minutes (2359 s), against an aim of 30. The 200 boundary samples (about 35 s each) take half of the simulation time, the ten pattern reads 5 to 7 minutes each, the ten power-up runs 2 to 4 minutes and the read-time searches at ss 5 to 6.5 minutes. The tests take half a minute on 8 workers.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision c1da9d3 on 8 cores took 58 minutes (3485 s), against an aim of 30. The 200 boundary samples take about 115 CPU-minutes (about 35 s each), the ten pattern reads 6 to 8 minutes each, the ten power-up settling runs 3 to 6.5 minutes, the ten power-up runs with written cells 3.5 to 5 minutes and the read-time searches at ss 6 to 9 minutes. The tests take half a minute on 8 workers.
 
 ## Files
 

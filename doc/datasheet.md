@@ -50,8 +50,8 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 | Read timing | Range A | Range B | Run |
 |---|---|---|---|
-| Read time at ss, 1.62 V, -40 C, worst case (limit 30 and 100 ns) | 37 ns with the comparator's schematic, 94 ns with the extracted comparator (signoff sim of 158760a), missed | 89.75 ns with the comparator's schematic; missed with the extracted comparator (a first read after ren of a 250 kOhm cell after an open row fails at 100 ns) | readtime_a, readtime_b, CI of 0152ec2 |
-| Read time at ss for the written states, comparator schematic | 25 ns | 59.1 ns | readtime_a, readtime_b, CI of 0152ec2 |
+| Read time at ss, 1.62 V, -40 C, worst case (limit 30 and 100 ns) | 37 ns with the comparator's schematic, 94 ns with the extracted comparator (signoff sim of 158760a), missed | 89.75 ns with the comparator's schematic; missed with the extracted comparator (a first read after ren of a 250 kOhm cell after an open row fails at 100 ns) | readtime_a, readtime_b, CI of c1da9d3 |
+| Read time at ss for the written states, comparator schematic | 25 ns | 59.1 ns | readtime_a, readtime_b, CI of c1da9d3 |
 | Read period used by the pattern reads at every corner (1.62, 1.8 and 1.98 V) | 50 ns | 100 ns | read_a, read_b |
 | Address change after the ending edge | within 2 ns | within 2 ns | misuse |
 
@@ -83,24 +83,24 @@ Every figure of the specification's rows, at every corner, stands in the generat
 | sf | fast NMOS, slow PMOS | 1.62 V | -40 C | typical | 1.176 V |
 | fs | slow NMOS, fast PMOS | 1.62 V | 100 C | typical | 1.224 V |
 
-The figures below come from the clean-clone `.ci/run` of revision 0152ec2 ("CI of 0152ec2"). The column benches simulate the extracted clamp and mirror and the schematics of every other block, the comparator included (its extracted netlist is still too slow in the column). Rows marked missed stand in signoff/pending with their reasons and attempts.
+The figures below come from the clean-clone `.ci/run` of revision c1da9d3 ("CI of c1da9d3"). The column benches simulate the extracted clamp and mirror and the schematics of every other block, the comparator included (its extracted netlist is still too slow in the column). Rows marked missed stand in signoff/pending with their reasons and attempts.
 
 | Parameter | Limit | Result over the corners | Status |
 |---|---|---|---|
 | Pattern read, range A (checkerboard and three undefined cells) | 0 errors | 0 at every corner | met |
-| Pattern read, range B | 0 errors | 0 at tt, ss, ff and fs, 2 at sf (HRS rows read right after an LRS row) | missed at sf |
+| Pattern read, range B | 0 errors | 0 at every corner | met |
 | Read time at ss, range A | 30 ns | 37 ns with the comparator's schematic (50 kOhm limit cell after an open row, 25 ns for written states), 94 ns with the extracted comparator (signoff sim of 158760a) | missed |
 | Read time at ss, range B | 100 ns | 89.75 ns with the comparator's schematic; with the extracted comparator a first read after ren of a 250 kOhm cell after an open row fails at 100 ns | missed with the extracted comparator |
 | Voltage across the cell, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV | met |
-| Range A low boundary, mean ±3 sigma of 20 samples | 2.24 to 3.36 uA | mean 2.38 to 3.01 uA, 3 sigma from 1.67 to 4.36 uA | missed |
-| Range A high boundary | 10.08 to 15.12 uA | mean 14.2 to 15.5 uA, 3 sigma up to 19.3 uA; 13 of 20 fs samples not bracketed | missed |
-| Range B low boundary | 0.448 to 0.672 uA | mean 0.47 to 0.63 uA, 3 sigma from 0.20 to 1.00 uA; 6 of 100 samples not bracketed | missed |
-| Range B high boundary | 2.016 to 3.024 uA | mean 2.59 to 2.83 uA, 3 sigma up to 3.46 uA | missed |
+| Range A low boundary, mean ±3 sigma of 20 samples | 2.24 to 3.36 uA | mean 2.38 to 3.06 uA, 3 sigma from 1.47 to 4.31 uA | missed |
+| Range A high boundary | 10.08 to 15.12 uA | mean 14.3 to 15.5 uA, 3 sigma up to 19.7 uA; 12 of 20 fs samples and 1 ss sample not bracketed | missed |
+| Range B low boundary | 0.448 to 0.672 uA | mean 0.47 to 0.62 uA, 3 sigma from 0.23 to 1.01 uA; 6 of 100 samples not bracketed | missed |
+| Range B high boundary | 2.016 to 3.024 uA | mean 2.60 to 2.83 uA, 3 sigma up to 3.56 uA | missed |
 | Clamp loop phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | met |
 | Power-up settling after enable | 2 us | 1.2 to 1.4 us | met |
 | Written cells read after a power-up (1 us ramp, ren raised at its top, no write, second scan of 16 rows) | 0 wrong reads | 0 at every corner in both ranges | met |
 | Supply current, tt, range A, a read every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more, and a written LRS cell is 4.0 to 4.8 kOhm | met for that data |
-| Model boundaries against the transistors | 10 % | 5.6 % tt, 18.8 % ss, 9.88 % ff, 6.89 % sf; the bench fails at fs | missed at ss and fs |
+| Model boundaries against the transistors | 10 % | 5.6 % tt, 6.01 % ss, 9.88 % ff, 3.96 % sf; the bench fails at fs | missed at fs |
 | Comparator decisions at 2 mV and after a 1.1 V input | 0 errors | 0 at every corner | met |
 | Load-node kick within 1 ns of a clock edge | 1 mV | 0.05 to 0.88 mV | met |
 | sl and bl beyond the supply rails during writes and reads | 100 mV | 29 to 64 mV | met |
@@ -127,7 +127,7 @@ A real-number SystemVerilog model of the column (model/, one module a block) run
 | Window comparator | lo = V_load > V_lo + offset_lo and hi = V_load > V_hi + offset_hi, sampled on the comparator clock and valid after their delays | offset of each half by bisection and the delay at 5 mV |
 | Clock generator and registers | comparator clock, register clock, load reset and preset at their delays after each rising clk edge, and the first preset from ren; dout = hi and uflag = lo and not hi | delays of the column's own clock generator |
 
-The model bench compares the model's four boundaries with those of the transistor boundary decks, run once each without mismatch at the same corner, and prints the worst difference as model_agreement (limit 10 %). In the CI of 0152ec2 it gave 5.6 % at tt, 18.8 % at ss, 9.88 % at ff and 6.89 % at sf, and the bench failed at fs (doc/figures.md lists the eight boundaries at each corner). At ss the transistors' range B low decision is taken 0.4 ns before the register clock and moves with the integration step, which no honest model follows. At fs the transistors' range A high boundary is not found at all. The model therefore serves the sequencer's testbench and the defect sweep, and its boundaries are not a substitute for the transistor runs.
+The model bench compares the model's four boundaries with those of the transistor boundary decks, run once each without mismatch at the same corner, and prints the worst difference as model_agreement (limit 10 %). In the CI of c1da9d3 it gave 5.6 % at tt, 6.01 % at ss, 9.88 % at ff and 3.96 % at sf, and the bench failed at fs (doc/figures.md lists the eight boundaries at each corner). At ss the transistors' range B low decision is taken within a nanosecond of the register clock and moves with the integration step and with changes that leave its deck's circuit as it was (a 50 fF capacitor on a node that stays at vss there moved it from 0.512 to 0.580 uA), so the ss figure is not a settled one. At fs the transistors' range A high boundary is not found at all. The model therefore serves the sequencer's testbench and the defect sweep, and its boundaries are not a substitute for the transistor runs.
 
 ## Bitline and source line faults
 

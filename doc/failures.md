@@ -38,7 +38,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **sl and bl dipped under vss at the start of writes.** It had two causes. At the start of a SET after a reset, wdl settles about 0.3 ns after wr rises, so slh pulsed high for that time. Each time slh rose, the sl driver's gate fell about 0.7 V at once, because the switch shares its charge with the channel of the long sink device below it, and sl, released by sll at the same moment, followed through the Miller capacitor to -0.22 V at tt. slh now waits for the second delay cell of the write, and sll lets go one cell after slh rises, so the gate's first drop happens while sl is still held. blh did the same to bl at the start of a reset after a SET (-101 mV in read_b at ff), and it is gated the same way, with bll letting go one cell after blh rises.
 
-**An HRS row after an LRS row read 1 at sf.** In range B at sf, and in range A at sf in one run, the register kept the 1 of the LRS row although the comparator's high output had fallen 2.7 ns before the register clock, in a run that saved those nodes. The outcome changes with the integration step (1 or 0.5 ns), the bench cell's capacitor and the write drivers' gate pull-ups, so the cause is not found yet. read_b read every row right at every corner in the run of 7b33d4c. With the L=0.5 mirror units (da5279a), read_a at sf read row 9 (475 kOhm after a 4 kOhm row) as 1, although bl had settled to 0.200 V 20 ns before the edge, and with the comparator's cascode-source capacitors added (one run, d50fe2e merged onto da5279a) it read every row right.
+**An HRS row after an LRS row read 1 at sf.** In range B at sf, and in range A at sf in one run, the register kept the 1 of the LRS row although the comparator's high output had fallen 2.7 ns before the register clock, in a run that saved those nodes. The outcome changes with the integration step (1 or 0.5 ns), the bench cell's capacitor and the write drivers' gate pull-ups, so the cause is not found yet. read_b read every row right at every corner in the run of 7b33d4c. With the L=0.5 mirror units (da5279a), read_a at sf read row 9 (475 kOhm after a 4 kOhm row) as 1, although bl had settled to 0.200 V 20 ns before the edge, and with the comparator's cascode-source capacitors added (one run, d50fe2e merged onto da5279a) it read every row right. In the clean-clone run of c1da9d3, which changed the write control's ramp gate and added 50 fF on the static bias-detector node, read_b read every row right at every corner, so the row is met, though the cause of the earlier misses is still not found.
 
 **With the reference current missing, HRS reads returned 1 at ff and fs.** The bench takes iref away and leaves the 100 MOhm of its source, so the bias falls to about 1/200 of its value. The load and both taps then sit within 2 mV of vss, the preamps have no tail current, and the latches decided on their own history (2 of 6 HRS reads returned 1 at ff). A bias detector now sits in the reference block: four vbnb units sink about 1 uA against a keeper of four W=0.42 L=20 PMOS in series (70 to 240 nA over the corners), so its node rises only when iref is missing. The read path then holds dout at 0 and raises uflag.
 
