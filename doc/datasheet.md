@@ -59,7 +59,7 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 A write takes we high with ren low. wd selects SET (1) or RESET (0). The write driver slews sl and bl, so the cells of the other rows, whose nodes float, are not disturbed. Every write ends with bl held at vss for 5 to 10 ns before the clamp takes bl back. After a RESET, sl is left on a weak ramp sink until the next read or write.
 
-The ramp sink takes its current from the reference bias, which starts only as vdd passes about 1.2 V. While the bias detector reports a missing bias, through a power-up until the bias has started and whenever iref is missing, sl is held on its strong pull-down instead and the sl keeper is off. A power-up therefore leaves the stored cells as they were written, whatever state the write latch and the write-end delay cells come up in. Reads may start with ren raised as the supply arrives, and are right once the read path has settled (see Characteristics).
+The ramp sink takes its current from the reference bias, which starts only as vdd passes about 1.2 V. While the bias detector reports a missing bias, through a power-up until the bias has started and whenever iref is missing, sl is held on its strong pull-down instead and the sl keeper is off. A power-up therefore leaves the stored cells as they were written, whatever state the write latch and the write-end delay cells come up in. The power-up benches (powerup_a and powerup_b) start the latch at 0 and the delay cells at 1, the state that left sl to the unbiased ramp sink before, and moved no cell by more than 0.02 % in signoff sim at any corner. Reads may start with ren raised as the supply arrives, and are right once the read path has settled (see Characteristics).
 
 | Write timing | Range A | Range B | Run |
 |---|---|---|---|
