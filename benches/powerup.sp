@@ -13,9 +13,9 @@ vclk clk_i 0 pulse(0 {vdd} {tramp+tr} 100p 100p {tr/2-100p} {tr})
 vwe we_i 0 0
 vwd wd_i 0 0
 
-* start states: the write latch at 0 and every write-end delay cell at 1, which leaves sl to the ramp sink with the
-* keeper on until the delay cells have flushed; 10 fF to a rail on each storage node decides how the cells come up,
-* as mismatch may in silicon
+* start states: the write latch at 0, which asks for the ramp state, and every write-end delay cell at 1, which
+* enables the keeper until the cells have flushed; 10 fF to a rail on each storage node decides how the cells come
+* up, as mismatch may in silicon
 cstart_latch xcol.xwrite.xwdl.a_560_47# 0 10f
 cstart_latchb xcol.xwrite.xwdl.a_713_21# vdd 10f
 cstart_wd1 xcol.xwrite.wd1 vdd 10f
@@ -78,10 +78,11 @@ ncell15 c15 sl cellmodel nmin={nmin_def} nmax={nmax_def} ninit={nmin_def}
 
 .control
 set num_threads=1
-save v(clk) v(ren) v(dout) v(uflag) v(sl) v(xcol.bl) v(int0) v(int1) v(int2) v(int3) v(int4) v(int5) v(int6) v(int7) v(int8) v(int9) v(int10) v(int11) v(int12) v(int13) v(int14) v(int15) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vs9) i(vs10) i(vs11) i(vs12) i(vs13) i(vs14) i(vs15) v(ncell0#state) v(ncell1#state) v(ncell2#state) v(ncell3#state) v(ncell4#state) v(ncell5#state) v(ncell6#state) v(ncell7#state) v(ncell8#state) v(ncell9#state) v(ncell10#state) v(ncell11#state) v(ncell12#state) v(ncell13#state) v(ncell14#state) v(ncell15#state)
+set keep = ( v(clk) v(ren) v(dout) v(uflag) v(sl) v(xcol.bl) v(int0) v(int1) v(int2) v(int3) v(int4) v(int5) v(int6) v(int7) v(int8) v(int9) v(int10) v(int11) v(int12) v(int13) v(int14) v(int15) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vs9) i(vs10) i(vs11) i(vs12) i(vs13) i(vs14) i(vs15) v(ncell0#state) v(ncell1#state) v(ncell2#state) v(ncell3#state) v(ncell4#state) v(ncell5#state) v(ncell6#state) v(ncell7#state) v(ncell8#state) v(ncell9#state) v(ncell10#state) v(ncell11#state) v(ncell12#state) v(ncell13#state) v(ncell14#state) v(ncell15#state) )
+save $keep
 * a 0.5 ns step, as in the pattern reads
 tran 0.5n $&tstop
-linearize v(clk) v(ren) v(dout) v(uflag) v(sl) v(xcol.bl) v(int0) v(int1) v(int2) v(int3) v(int4) v(int5) v(int6) v(int7) v(int8) v(int9) v(int10) v(int11) v(int12) v(int13) v(int14) v(int15) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vs9) i(vs10) i(vs11) i(vs12) i(vs13) i(vs14) i(vs15) v(ncell0#state) v(ncell1#state) v(ncell2#state) v(ncell3#state) v(ncell4#state) v(ncell5#state) v(ncell6#state) v(ncell7#state) v(ncell8#state) v(ncell9#state) v(ncell10#state) v(ncell11#state) v(ncell12#state) v(ncell13#state) v(ncell14#state) v(ncell15#state)
+linearize $keep
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.dat all
