@@ -1,4 +1,6 @@
-"""Judge the second scan of the power-up read and the state that the power-up left in each cell."""
+"""Judge the second scan of the power-up read and the state that the power-up left in each cell.
+
+The checkerboard's phase is an argument: even rows set by default, even rows reset with --even-reset."""
 
 import os
 import sys
@@ -9,6 +11,11 @@ import readout
 
 UNDEFINED_ROWS = (3, 8, 13)
 JUDGED_SCAN = 1
+
+
+def even_reset(row):
+    """The checkerboard of the other phase: odd rows set."""
+    return row % 2
 
 
 def wrong_reads(rows, undefined_rows=UNDEFINED_ROWS):
@@ -29,13 +36,28 @@ def sl_peak(data):
     return float(numpy.max(data["v(sl)"]))
 
 
+def bl_at_ren(data):
+    """bl as ren crosses half the supply, the moment the addressed word line may open."""
+    rise = readout.rising_edges(data["time"], data["v(ren)"], readout.supply(data) / 2)
+    if len(rise) != 1:
+        raise ValueError(f"ren rises {len(rise)} times, not once")
+    return readout.sample(data["time"], data["v(xcol.bl)"], rise[0])
+
+
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    options = [word for word in argv[1:] if word.startswith("--")]
+    folders = [word for word in argv[1:] if not word.startswith("--")]
+    if set(options) - {"--even-reset"} or len(folders) > 1:
+        print(f"powerup: usage: powerup.py [--even-reset] [FOLDER], not {' '.join(argv[1:])}", file=sys.stderr)
+        return 2
+    stored = even_reset if options else readout.written
+    folder = folders[0] if folders else os.environ.get("SIGNOFF_DIR", ".")
     try:
         data = readout.load(os.path.join(folder, "powerup.dat"))
-        rows = readout.decode(data, scan=JUDGED_SCAN)
+        rows = readout.decode(data, scan=JUDGED_SCAN, stored=stored)
         moved = state_moved_pct(data)
         peak = sl_peak(data)
+        bl = bl_at_ren(data)
     except (OSError, ValueError, KeyError) as problem:
         print(f"powerup: {problem}", file=sys.stderr)
         return 1
@@ -43,6 +65,7 @@ def main(argv):
     print(f"wrong_reads = {wrong_reads(rows)}")
     print(f"state_moved_pct = {moved:.4g}")
     print(f"sl_peak_mv = {peak * 1e3:.4g}")
+    print(f"bl_at_ren_mv = {bl * 1e3:.4g}")
     return 0
 
 

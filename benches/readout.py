@@ -10,6 +10,7 @@ UNDEFINED_ROWS = (4, 7, 10)
 
 
 def written(row):
+    """The checkerboard that the pattern reads write: even rows set."""
     return 1 - row % 2
 
 
@@ -52,8 +53,8 @@ def supply(data):
     return float(numpy.max(data["v(ren)"]))
 
 
-def decode(data, vdd=None, scan=0):
-    """Rows as (row, written, dout, uflag, kohm); edge 16 * scan + j after ren rises ends the read of row j."""
+def decode(data, vdd=None, scan=0, stored=written):
+    """Rows as (row, stored(row), dout, uflag, kohm); edge 16 * scan + j after ren rises ends the read of row j."""
     time = data["time"]
     vdd = vdd or supply(data)
     half = vdd / 2
@@ -76,7 +77,7 @@ def decode(data, vdd=None, scan=0):
         kohm = volts / amps / 1e3 if amps > 0 else float("inf")
         dout = int(sample(time, data["v(dout)"], settled) > half)
         uflag = int(sample(time, data["v(uflag)"], settled) > half)
-        rows.append((row, written(row), dout, uflag, kohm))
+        rows.append((row, stored(row), dout, uflag, kohm))
     return rows
 
 

@@ -146,6 +146,11 @@ Found while building
      - Serious
      - Power-up reads as a missing bias: sl held low, keeper off.
      - ``powerup_a``, ``powerup_b``.
+   * - Power-up sets the first addressed cell
+     - powerup_even_reset_b at ss: bl at 0.74 V as ren rose set HRS row 0.
+     - Serious
+     - A missing bias also turns the follower off, holds bl low and closes the word lines.
+     - ``powerup_even_reset_a``, ``_b``, ``_fast_a``, ``_fast_b``.
    * - Bad inputs
      - ren and we high together; a read 5 ns after a set; an address change in mid-read; reference current or
        bandgap missing.

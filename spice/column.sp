@@ -35,7 +35,8 @@ xpre start pulse vss vss vdd vdd pre sky130_fd_sc_hd__or2_1
 * after a reset sl is left to the weak ramp sink of the write driver until the next read or write, because
 * a fast fall would leave the floating cell nodes of the other rows high and set their cells
 * while the bias is missing (bad), as through a power-up, the ramp sink has no current, so sl is held on its
-* strong pull-down and the keeper is off, whatever state the latch and the delay cells came up in
+* strong pull-down and the keeper is off, and bl is held on bll, whatever state the latch and the delay cells came
+* up in
 .subckt writectl vdd vss ren we wd bad wr fo blh bll slh sll slk
 xwr ren we vss vss vdd vdd wr sky130_fd_sc_hd__and2b_1
 xwdl wd wr vss vss vdd vdd wdl sky130_fd_sc_hd__dlxtp_1
@@ -70,8 +71,9 @@ xsll sld ramp vss vss vdd vdd sll sky130_fd_sc_hd__nor2_1
 * sl keeper for the write end after a reset
 xslk ramp wed vss vss vdd vdd slk sky130_fd_sc_hd__nand2_1
 
-* follower off and bl low until the write end is over, even if ren rises first
-xfo wr wed vss vss vdd vdd fo sky130_fd_sc_hd__or2_1
+* follower off and bl low until the write end is over, even if ren rises first, and while the bias is missing:
+* through a power-up nothing else holds bl, which rises with the supply, and en opens no word line while fo is high
+xfo wr wed bad vss vss vdd vdd fo sky130_fd_sc_hd__or3_1
 xbll bld fo vss vss vdd vdd bll sky130_fd_sc_hd__and2b_1
 .ends writectl
 

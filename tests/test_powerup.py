@@ -11,13 +11,13 @@ START = 1e-6
 STEP = 0.5e-9
 
 
-def expected_bits():
-    dout = [readout.written(row) if row not in powerup.UNDEFINED_ROWS else 0 for row in range(16)]
+def expected_bits(stored=readout.written):
+    dout = [stored(row) if row not in powerup.UNDEFINED_ROWS else 0 for row in range(16)]
     uflag = [int(row in powerup.UNDEFINED_ROWS) for row in range(16)]
     return dout, uflag
 
 
-def waveforms(scans, moved=1.0, sl_peak=0.0):
+def waveforms(scans, moved=1.0, sl_peak=0.0, bl_at_ren=0.0):
     """Two scans of 16 rows after ren rises at START: edge 16 * scan + row ends that row's read, and its outputs
     hold the result from 3 ns after the edge to the next edge; each state node rises by ln(moved) over the run."""
     time = numpy.arange(0, START + 34 * PERIOD, STEP)
@@ -27,7 +27,8 @@ def waveforms(scans, moved=1.0, sl_peak=0.0):
     dout = numpy.zeros_like(time)
     uflag = numpy.zeros_like(time)
     sl = numpy.where(time < START, sl_peak * numpy.clip(2 * time / START, 0.0, 1.0), 0.0)
-    data = {"time": time, "v(clk)": clk, "v(ren)": ren, "v(sl)": sl}
+    bl = numpy.where(time < START + 10e-9, bl_at_ren * numpy.clip(time / START, 0.0, 1.0), 0.2)
+    data = {"time": time, "v(clk)": clk, "v(ren)": ren, "v(sl)": sl, "v(xcol.bl)": bl}
     for row in range(16):
         data[f"v(int{row})"] = numpy.zeros_like(time)
         data[f"i(vs{row})"] = numpy.zeros_like(time)
@@ -46,8 +47,8 @@ def waveforms(scans, moved=1.0, sl_peak=0.0):
     return data
 
 
-def judged(data):
-    return powerup.wrong_reads(readout.decode(data, scan=powerup.JUDGED_SCAN))
+def judged(data, stored=readout.written):
+    return powerup.wrong_reads(readout.decode(data, scan=powerup.JUDGED_SCAN, stored=stored))
 
 
 def test_right_second_scan_after_a_wrong_first_scan_gives_no_wrong_reads():
@@ -100,6 +101,42 @@ def test_sl_peak_is_printed_in_millivolts(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "sl_peak_mv = 930" in printed
     assert "wrong_reads = 0" in printed
+
+
+def test_even_reset_phase_judges_odd_rows_as_set():
+    other = expected_bits(powerup.even_reset)
+    assert judged(waveforms([other, other]), stored=powerup.even_reset) == 0
+    assert judged(waveforms([other, other])) == 13
+    assert judged(waveforms([expected_bits()] * 2), stored=powerup.even_reset) == 13
+
+
+def test_phase_option_is_read(tmp_path, capsys):
+    other = expected_bits(powerup.even_reset)
+    waves.write_table(tmp_path / "powerup.dat", waveforms([other, other]))
+    assert powerup.main(["powerup", "--even-reset", str(tmp_path)]) == 0
+    assert "wrong_reads = 0" in capsys.readouterr().out
+    assert powerup.main(["powerup", str(tmp_path)]) == 0
+    assert "wrong_reads = 13" in capsys.readouterr().out
+
+
+def test_unknown_option_fails(tmp_path):
+    waves.write_table(tmp_path / "powerup.dat", waveforms([expected_bits()] * 2))
+    assert powerup.main(["powerup", "--even-rest", str(tmp_path)]) == 2
+
+
+def test_bl_at_ren_is_taken_as_ren_rises(tmp_path, capsys):
+    data = waveforms([expected_bits()] * 2, bl_at_ren=0.71)
+    assert powerup.bl_at_ren(data) == pytest.approx(0.71, abs=0.01)
+    waves.write_table(tmp_path / "powerup.dat", data)
+    assert powerup.main(["powerup", str(tmp_path)]) == 0
+    assert "bl_at_ren_mv = 709.8" in capsys.readouterr().out
+
+
+def test_missing_bl_fails(tmp_path):
+    data = waveforms([expected_bits()] * 2)
+    del data["v(xcol.bl)"]
+    waves.write_table(tmp_path / "powerup.dat", data)
+    assert powerup.main(["powerup", str(tmp_path)]) == 1
 
 
 def test_one_scan_alone_fails():

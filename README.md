@@ -38,7 +38,8 @@ Each figure names its run and whether it came from the schematic or an extracted
 | Range B high boundary, 3 sigma | 2.016 to 3.024 uA | mean 2.60 to 2.83 uA, 3 sigma up to 3.56 uA (ss) | bound_b, 20 samples, CI of c1da9d3 |
 | Clamp phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | loop, CI of c1da9d3 |
 | Power-up settling | 2 us | 1.2 to 1.4 us at all five corners in both ranges | startup, CI of c1da9d3 |
-| Written cells after a power-up, ren raised at the top of a 1 us ramp | 0 wrong reads | 0 at all five corners in both ranges | powerup_a and powerup_b, CI of c1da9d3 |
+| Written cells after a power-up, even rows set, ren raised at the top of a 1 us ramp | 0 wrong reads | 0 at all five corners in both ranges | powerup_a and powerup_b, CI of c1da9d3 |
+| Written cells after a power-up, even rows reset, ren raised at the top of a 1 us or 100 ns ramp | 0 wrong reads | 0 at ss in both ranges and ramps, and with the 100 ns ramp at sf and at ff (range B) | powerup_even_reset_a, _b, _fast_a, _fast_b, signoff sim |
 | Supply current, tt, range A every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more | power, CI of c1da9d3 |
 | Comparator decisions and kick | 0 errors, 1 mV | 0 errors at every corner; kick 0.05 to 0.88 mV (ff) | comparator, CI of c1da9d3 |
 | Preamp gain | no row | 5.40 at tt, 6.96 at ss, 4.26 at ff, 6.20 at sf, 4.82 at fs | comparator, CI of c1da9d3 |

@@ -44,6 +44,8 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **A power-up set the stored cells.** A written checkerboard, powered up from 0 V in 1 us with ren raised at the top of the ramp and no write, read 8 rows wrong in range B at ss and 6 at sf, and 6 in range A at ss (signoff sim of powerup_b and powerup_a on the circuit before the fix, with the write latch started at 0 and the write-end delay cells at 1). vbnb stays near 0 V until vdd passes about 1.2 V, so the ramp sink on sl had no current, and the keeper conducted while its gate lagged the supply and while the delay cells still held 1. sl rose to 1.46 V, the floating cell nodes followed it through their cells, and when ren turned on the strong pull-down every HRS cell saw a set pulse (N_disc up to 46 times its stored value). Without the start states the latch came up at 1 at ss, which holds sl, and at 0 at sf, where the Miller capacitor and the driver wells alone lifted sl to 0.8 V and moved the HRS cells by a factor of 7. The bias detector now has 50 fF from vdd to its output, so it reports a missing bias from the start of a power-up until vbnb pulls it down, and the write control treats a missing bias as it treats a read: the ramp state is off, sl stays on its strong pull-down and the keeper is off. sl still rises to about 0.57 V at ss and sf while vdd passes 1 V, where the PMOS devices begin to conduct before the logic can raise the pull-down's gate, and is pulled to vss within 40 ns. With the same start states every row reads right in both ranges at all five corners, and no cell moves by more than 0.02 %, in signoff sim of the fixed circuit. A run of powerup_b at ss with the step halved to 0.25 ns gave the same reads.
 
+**A power-up set the cell that the first read addressed.** With the checkerboard of the other phase, so that row 0, which ren addresses first, holds an HRS cell, and the write-end delay cells started at 0, a power-up with no write read row 0 as 1 in both ranges at ss, after 1 us and 100 ns ramps (signoff sim of the new benches on a worktree of 7505624: N_disc of row 0 multiplied by 28.8 and 10.1 in range A, 112 and 94.7 in range B). In a plain ngspice run of the range B deck at ff with the supply on for 1 us, off for 1 us and back in 100 ns, row 0 read 1 too (N_disc times 170). Until vbnb starts, the clamp's bleed sinks carry no current, the follower can only pull bl up, and the write end lets go of bl once its delay cells have flushed, so bl rose with the supply and stood at 0.67 to 0.76 V as ren rose. The decoder then opened row 0 onto that charge, a set pulse of a few nanoseconds. The earlier power-up repair held sl but neither bl nor the word lines. The follower-off signal of the write control now also takes the bias detector's output, so while the bias is missing the follower is off, bl is held on the write end's pull-down and no word line opens for a read. The same runs on the mended circuit read every row right, bl stood under 0.4 mV as ren rose, and no cell moved by more than 0.03 %; the ss runs of both ranges and ramps, the 100 ns runs at sf and range B at ff, and the supply drop at ff. The first version of the benches started the delay cells at 1, as the benches of the first phase do, and showed nothing at ss, because the write end then held bl until the cells had flushed late in the ramp (0.16 to 0.22 V as ren rose). At the nominal read period the range A run with the 100 ns ramp read the undefined row 3 unflagged in the judged scan, which fell within the 2 us that the read path may take to settle after the supply arrives, so the benches of this phase read at twice the nominal period.
+
 ## Tools and benches
 
 **dlygate4sd3_1 stops ngspice at ss and -40 C.** The kit's pfet_01v8_hvt bin inside that cell fails BSIM4's parameter check there. The delay chains use clkdlybuf4s50_1.
