@@ -38,10 +38,7 @@ def sl_peak(data):
 
 def bl_at_ren(data):
     """bl as ren crosses half the supply, the moment the addressed word line may open."""
-    rise = readout.rising_edges(data["time"], data["v(ren)"], readout.supply(data) / 2)
-    if len(rise) != 1:
-        raise ValueError(f"ren rises {len(rise)} times, not once")
-    return readout.sample(data["time"], data["v(xcol.bl)"], rise[0])
+    return readout.sample(data["time"], data["v(xcol.bl)"], readout.ren_rise(data))
 
 
 def main(argv):

@@ -53,16 +53,22 @@ def supply(data):
     return float(numpy.max(data["v(ren)"]))
 
 
+def ren_rise(data, vdd=None):
+    """The time at which ren crosses half the supply; a run must raise ren once."""
+    vdd = vdd or supply(data)
+    start = rising_edges(data["time"], data["v(ren)"], vdd / 2)
+    if len(start) != 1:
+        raise ValueError(f"ren rises {len(start)} times, not once")
+    return float(start[0])
+
+
 def decode(data, vdd=None, scan=0, stored=written):
     """Rows as (row, stored(row), dout, uflag, kohm); edge 16 * scan + j after ren rises ends the read of row j."""
     time = data["time"]
     vdd = vdd or supply(data)
     half = vdd / 2
-    start = rising_edges(time, data["v(ren)"], half)
-    if len(start) != 1:
-        raise ValueError(f"ren rises {len(start)} times, not once")
     edges = rising_edges(time, data["v(clk)"], half)
-    edges = edges[edges > start[0]][scan * ROWS:]
+    edges = edges[edges > ren_rise(data, vdd)][scan * ROWS:]
     if len(edges) < ROWS:
         raise ValueError(f"{len(edges)} clock edges in scan {scan} after ren, {ROWS} needed")
     period = float(numpy.median(numpy.diff(edges[:ROWS])))
