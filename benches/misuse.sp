@@ -3,6 +3,9 @@ rapwin inputs outside the rules of use, range A
 .include cells.sp
 .include harness.sp
 
+* KLU in place of the default solver: at tt the same reads and row 1 voltages, and cell moves within 5 %
+.option klu
+
 vrange range_b_i 0 {range_b*vdd}
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}

@@ -1,6 +1,9 @@
 * pattern: rows of even index written 1, rows 4 and 10 (lowered nmax, written 1) and 7 (raised nmin, written 0) undefined
 .include harness.sp
 
+* KLU in place of the default solver: the same reads at ss in range B
+.option klu
+
 * write phase then read phase
 vwph wph_s 0 pwl(0 {vdd} {tread-20n} {vdd} {tread-19.9n} 0)
 xwph wph_s 0 0 vdrv vdrv wph sky130_fd_sc_hd__buf_1

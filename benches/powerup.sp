@@ -5,6 +5,10 @@
 .include cells.sp
 .include harness.sp
 
+* KLU in place of the default solver: the same steps and figures in the range A even-reset deck at tt and the range B
+* 100 ns deck at ss, in about 3/4 of the time
+.option klu
+
 .param n_even={even_set*nmax_def+(1-even_set)*nmin_def}
 .param n_odd={(1-even_set)*nmax_def+even_set*nmin_def}
 

@@ -4,6 +4,8 @@
 * the slice holds resistor cells alone, so it integrates by the trapezoidal rule: with the 5 ns step of the
 * boundary search this took 30 % less time than gear and moved four samples' boundaries by under 0.1 %
 .option method=trap
+* KLU in place of the default solver: the same four boundaries to five digits at tt and ss without mismatch
+.option klu
 
 * pins through gates with real edges
 xdren ren_i 0 0 vdrv vdrv ren sky130_fd_sc_hd__buf_2

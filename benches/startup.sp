@@ -2,6 +2,10 @@ rapwin power-up settling
 .include ../spice/column.sp
 .include harness.sp
 
+* KLU in place of the default solver: the same settling times at tt; without it range A at tt had not ended
+* within 10 minutes beside nine other runs
+.option klu
+
 * supplies ramp together in 100 ns, ren rises at the end of the ramp and row 1 is read every period
 vrange range_b_i 0 {range_b*vdd}
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
