@@ -4,6 +4,8 @@
 * row 0 holds the opposite state and is read first, so the mirror and load start away from the decision
 .control
 set num_threads=1
+* only the vectors that the measures read, which took a bound_a sample a fifth less time with the same figures
+save v(dout) v(uflag) i(vs1)
 let vhalf = vdd_level/2
 let index = 0
 let above = 0

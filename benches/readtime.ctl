@@ -6,6 +6,8 @@
 * as wrong without a run, so a bisected case ends where the full bisection would.
 .control
 set num_threads=1
+* only the vectors that the measures read, which took a bound_a sample a fifth less time with the same figures
+save v(dout) v(uflag)
 compose cells values 35k 6k 200k 50k 10k 100k 25k
 compose opposite values 1meg 1meg 6k 1meg 1meg 6k 1meg
 compose wantd values 0 1 0 0 1 0 0
