@@ -39,7 +39,7 @@ Each figure names its run and whether it came from the schematic or an extracted
 | Clamp phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | loop, CI of c1da9d3 |
 | Power-up settling | 2 us | 1.2 to 1.4 us at all five corners in both ranges | startup, CI of c1da9d3 |
 | Written cells after a power-up, even rows set, ren raised at the top of a 1 us ramp | 0 wrong reads | 0 at all five corners in both ranges | powerup_a and powerup_b, CI of c1da9d3 |
-| Written cells after a power-up, even rows reset, ren raised at the top of a 1 us or 100 ns ramp | 0 wrong reads | 0 at ss in both ranges and ramps, and with the 100 ns ramp at sf and at ff (range B) | powerup_even_reset_a, _b, _fast_a, _fast_b, signoff sim |
+| Written cells after a power-up, even rows reset, ren raised at the top of a 1 us or 100 ns ramp, reads at twice the nominal period | 0 wrong reads | 0 at all five corners in both ranges and ramps | powerup_even_reset_a, _b, _fast_a, _fast_b, signoff sim of cebfb0b and c334ad7 (one circuit) |
 | Supply current, tt, range A every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more | power, CI of c1da9d3 |
 | Comparator decisions and kick | 0 errors, 1 mV | 0 errors at every corner; kick 0.05 to 0.88 mV (ff) | comparator, CI of c1da9d3 |
 | Preamp gain | no row | 5.40 at tt, 6.96 at ss, 4.26 at ff, 6.20 at sf, 4.82 at fs | comparator, CI of c1da9d3 |
@@ -80,7 +80,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make defects` | Sweeps bridges and shorts on bl and sl on the column model at -40, 25 and 100 C, reads a few points on the transistors, and writes `defects/results.md` and `defects/sweep.png`, outside CI |
 | `make datasheet RUN="..."` | Writes the datasheet's generated tables (`doc/figures.md`) and plots from the reports of the last `make check`, and reruns one typical read for its waveform plot; needs matplotlib |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision c1da9d3 on 8 cores took 58 minutes (3485 s), against an aim of 30. The 200 boundary samples take about 115 CPU-minutes (about 35 s each), the ten pattern reads 6 to 8 minutes each, the ten power-up settling runs 3 to 6.5 minutes, the ten power-up runs with written cells 3.5 to 5 minutes and the read-time searches at ss 6 to 9 minutes. The tests take half a minute on 8 workers.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision c1da9d3 on 8 cores took 58 minutes (3485 s), against an aim of 30. The CI of cebfb0b, which added the twenty even-reset power-up runs, did not end within the CI machine's 7200 s; the benches now take KLU and save only the vectors that they measure (doc/failures.md), and the time of a whole run after that is not known yet. The 200 boundary samples take about 115 CPU-minutes (about 35 s each), the ten pattern reads 6 to 8 minutes each, the ten power-up settling runs 3 to 6.5 minutes, the ten power-up runs with written cells 3.5 to 5 minutes and the read-time searches at ss 6 to 9 minutes. The tests take half a minute on 8 workers.
 
 ## Files
 

@@ -59,7 +59,7 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 A write takes we high with ren low. wd selects SET (1) or RESET (0). The write driver slews sl and bl, so the cells of the other rows, whose nodes float, are not disturbed. Every write ends with bl held at vss for 5 to 10 ns before the clamp takes bl back. After a RESET, sl is left on a weak ramp sink until the next read or write.
 
-The ramp sink takes its current from the reference bias, which starts only as vdd passes about 1.2 V. While the bias detector reports a missing bias, through a power-up until the bias has started and whenever iref is missing, sl is held on its strong pull-down and the sl keeper is off, the clamp's follower is off and bl is held at vss by the write end's pull-down, and no word line opens for a read; dout reads 0 with uflag raised. A power-up therefore leaves the stored cells as they were written, whatever state the write latch and the write-end delay cells come up in. The benches raise ren at the top of the ramp; a read asked for earlier waits with its word line closed until the bias has started, and then finds bl at vss, which is reasoned from the circuit and not simulated. The power-up benches read both phases of the written checkerboard with no write and ren raised at the top of the supply ramp. powerup_a and powerup_b hold even rows set, ramp the supply in 1 us and start the latch at 0 and the delay cells at 1. powerup_even_reset_a and powerup_even_reset_b (1 us ramp) and powerup_even_reset_fast_a and powerup_even_reset_fast_b (100 ns ramp) hold even rows reset, so row 0, which ren addresses first, is an HRS cell, and start the latch and the delay cells at 0. In signoff sim of the even-reset benches (both ranges and ramps at ss, the 100 ns ramp at sf in both ranges and at ff in range B) every row read right, bl stood under 0.4 mV as ren rose and no cell moved by more than 0.03 %; a plain ngspice run of the range B deck at ff with the supply dropped for 1 us and back in 100 ns gave the same. Reads may start with ren raised as the supply arrives, and are right once the read path has settled (see Characteristics).
+The ramp sink takes its current from the reference bias, which starts only as vdd passes about 1.2 V. While the bias detector reports a missing bias, through a power-up until the bias has started and whenever iref is missing, sl is held on its strong pull-down and the sl keeper is off, the clamp's follower is off and bl is held at vss by the write end's pull-down, and no word line opens for a read; dout reads 0 with uflag raised. A power-up therefore leaves the stored cells as they were written, whatever state the write latch and the write-end delay cells come up in. The benches raise ren at the top of the ramp; a read asked for earlier waits with its word line closed until the bias has started, and then finds bl at vss, which is reasoned from the circuit and not simulated. The power-up benches read both phases of the written checkerboard with no write and ren raised at the top of the supply ramp. powerup_a and powerup_b hold even rows set, ramp the supply in 1 us and start the latch at 0 and the delay cells at 1. powerup_even_reset_a and powerup_even_reset_b (1 us ramp) and powerup_even_reset_fast_a and powerup_even_reset_fast_b (100 ns ramp) hold even rows reset, so row 0, which ren addresses first, is an HRS cell, and start the latch and the delay cells at 0. In signoff sim of cebfb0b and c334ad7 (one circuit), one bench at one corner at a time, the even-reset benches read every row right at all five corners in both ranges and ramps, no cell moved by more than 0.03 %, and as ren rose bl stood under 0.5 mV wherever the bias had not started by the top of the ramp (every 100 ns ramp, and the 1 us ramp at ss and sf) and at 0.15 to 0.22 V, the clamp's own level, where it had; a plain ngspice run of the range B deck at ff with the supply dropped for 1 us and back in 100 ns read every row right with bl at 0.3 mV as ren rose. Reads may start with ren raised as the supply arrives, and are right once the read path has settled (see Characteristics).
 
 | Write timing | Range A | Range B | Run |
 |---|---|---|---|
@@ -99,7 +99,7 @@ The figures below come from the clean-clone `.ci/run` of revision c1da9d3 ("CI o
 | Clamp loop phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | met |
 | Power-up settling after enable | 2 us | 1.2 to 1.4 us | met |
 | Written cells read after a power-up, even rows set (1 us ramp, ren raised at its top, no write, second scan of 16 rows) | 0 wrong reads | 0 at every corner in both ranges | met |
-| Written cells read after a power-up, even rows reset (1 us and 100 ns ramps, reads at twice the nominal period, otherwise as above) | 0 wrong reads | 0 at ss in both ranges and ramps, and at sf and ff where run (signoff sim) | met where run |
+| Written cells read after a power-up, even rows reset (1 us and 100 ns ramps, reads at twice the nominal period, otherwise as above) | 0 wrong reads | 0 at every corner in both ranges and ramps (signoff sim of cebfb0b and c334ad7, one circuit) | met |
 | Supply current, tt, range A, a read every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more, and a written LRS cell is 4.0 to 4.8 kOhm | met for that data |
 | Model boundaries against the transistors | 10 % | 5.6 % tt, 6.01 % ss, 9.88 % ff, 3.96 % sf; the bench fails at fs | missed at fs |
 | Comparator decisions at 2 mV and after a 1.1 V input | 0 errors | 0 at every corner | met |
