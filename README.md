@@ -80,7 +80,7 @@ A fresh machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, xsche
 | `make defects` | Sweeps bridges and shorts on bl and sl on the column model at -40, 25 and 100 C, reads a few points on the transistors, and writes `defects/results.md` and `defects/sweep.png`, outside CI |
 | `make datasheet RUN="..."` | Writes the datasheet's generated tables (`doc/figures.md`) and plots from the reports of the last `make check`, and reruns one typical read for its waveform plot; needs matplotlib |
 
-`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision c1da9d3 on 8 cores took 58 minutes (3485 s), against an aim of 30. The CI of cebfb0b, which added the twenty even-reset power-up runs, did not end within the CI machine's 7200 s; the benches now take KLU and save only the vectors that they measure (doc/failures.md), and the time of a whole run after that is not known yet. The 200 boundary samples take about 115 CPU-minutes (about 35 s each), the ten pattern reads 6 to 8 minutes each, the ten power-up settling runs 3 to 6.5 minutes, the ten power-up runs with written cells 3.5 to 5 minutes and the read-time searches at ss 6 to 9 minutes. The tests take half a minute on 8 workers.
+`.ci/run` installs what it needs, runs `make check` and prints `signoff/pending` and its own run time. The clean-clone run of revision c1da9d3 on 8 cores took 58 minutes (3485 s), against an aim of 30. The CI of cebfb0b, which added the twenty even-reset power-up runs, did not end within the CI machine's 7200 s; the benches now take KLU and save only the vectors that they measure (doc/failures.md), and the clean-clone run of 2da44da had only reached the even-reset power-up runs after 91 minutes, so CI still takes over two hours. The 200 boundary samples take about 115 CPU-minutes (about 35 s each), the ten pattern reads 6 to 8 minutes each, the ten power-up settling runs 3 to 6.5 minutes, the ten power-up runs with written cells 3.5 to 5 minutes and the read-time searches at ss 6 to 9 minutes. The tests take half a minute on 8 workers.
 
 ## Files
 
