@@ -40,7 +40,7 @@ vclk clk_i 0 pulse(0 {vdd} 150n 100p 100p 24.9n 50n)
 
 .control
 set num_threads=1
-* only the vectors that the measures read, which took a bound_a sample a fifth less time with the same figures
+* only the vectors that the measures read (doc/failures.md, CI did not finish within two hours)
 save v(int1) i(vs1) v(dout) v(uflag)
 let vhalf = vdd_level/2
 let ones = 0

@@ -17,11 +17,12 @@ vdrv vdrv 0 {vdd}
 
 .control
 set num_threads=1
-* only the vectors that the measures read, which took a bound_a sample a fifth less time with the same figures
-save v(clk) v(ren) v(dout) v(uflag) v(sl) v(xcol.bl) v(int0) v(int1) v(int2) v(int3) v(int4) v(int5) v(int6) v(int7) v(int8) v(int9) v(int10) v(int11) v(int12) v(int13) v(int14) v(int15) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vs9) i(vs10) i(vs11) i(vs12) i(vs13) i(vs14) i(vs15)
+* only the vectors that the measures read (doc/failures.md, CI did not finish within two hours)
+set keep = ( v(clk) v(ren) v(dout) v(uflag) v(sl) v(xcol.bl) v(int0) v(int1) v(int2) v(int3) v(int4) v(int5) v(int6) v(int7) v(int8) v(int9) v(int10) v(int11) v(int12) v(int13) v(int14) v(int15) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vs9) i(vs10) i(vs11) i(vs12) i(vs13) i(vs14) i(vs15) )
+save $keep
 * a 0.5 ns step, because at ff a 1 ns step let the bench cell's reset stop ngspice with too small a time step
 tran 0.5n $&tstop
-linearize v(clk) v(ren) v(dout) v(uflag) v(sl) v(xcol.bl) v(int0) v(int1) v(int2) v(int3) v(int4) v(int5) v(int6) v(int7) v(int8) v(int9) v(int10) v(int11) v(int12) v(int13) v(int14) v(int15) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vs9) i(vs10) i(vs11) i(vs12) i(vs13) i(vs14) i(vs15)
+linearize $keep
 set wr_singlescale
 set wr_vecnames
 wrdata read.dat all

@@ -6,7 +6,7 @@
 * as wrong without a run, so a bisected case ends where the full bisection would.
 .control
 set num_threads=1
-* only the vectors that the measures read, which took a bound_a sample a fifth less time with the same figures
+* only the vectors that the measures read (doc/failures.md, CI did not finish within two hours)
 save v(dout) v(uflag)
 compose cells values 35k 6k 200k 50k 10k 100k 25k
 compose opposite values 1meg 1meg 6k 1meg 1meg 6k 1meg

@@ -46,7 +46,7 @@ rc15 int15 sl 1meg
 
 .control
 set num_threads=1
-* only the vectors that the measures read, which took a bound_a sample a fifth less time with the same figures
+* only the vectors that the measures read (doc/failures.md, CI did not finish within two hours)
 save v(xcol.bl) v(xcol.xread.vlo) v(xcol.xread.vhi) v(dout) v(uflag)
 let final = -1e9
 let broken = 0
