@@ -17,6 +17,11 @@ let te = t0 + 2*tper
 let tstop = te + 0.6*tper
 let ts = te + 0.5*tper
 let tc = te - 0.5n
+* each run halts at its first time point after ts, where the outputs are read: the clock's falling edge at ts took a
+* sixth of the time steps, and up to the halt the run keeps the step sequence of a run to tstop, so the boundaries
+* are those of whole runs; ngspice prints 'tran simulation interrupted' and 'doAnalyses: Too many iterations without
+* convergence' at each halt, which runs without it do not print
+stop when time > $&ts
 let current_below = 0
 let current_above = 0
 let result = 0
