@@ -50,8 +50,8 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 | Read timing | Range A | Range B | Run |
 |---|---|---|---|
-| Read time at ss, 1.62 V, -40 C, worst case (limit 30 and 100 ns) | 37 ns with the comparator's schematic, 94 ns with the extracted comparator (signoff sim of 158760a), missed | 89.75 ns with the comparator's schematic; missed with the extracted comparator (a first read after ren of a 250 kOhm cell after an open row fails at 100 ns) | readtime_a, readtime_b, CI of c1da9d3 |
-| Read time at ss for the written states, comparator schematic | 25 ns | 59.1 ns | readtime_a, readtime_b, CI of c1da9d3 |
+| Read time at ss, 1.62 V, -40 C, worst case (limit 30 and 100 ns) | 37 ns with the comparator's schematic, 94 ns with the extracted comparator (signoff sim of 158760a), missed | 89.75 ns with the comparator's schematic; missed with the extracted comparator (a first read after ren of a 250 kOhm cell after an open row fails at 100 ns) | readtime_a, readtime_b, CI of 1bf784b |
+| Read time at ss for the written states, comparator schematic | 25 ns | 59.1 ns | readtime_a, readtime_b, CI of 1bf784b |
 | Read period used by the pattern reads at every corner (1.62, 1.8 and 1.98 V) | 50 ns | 100 ns | read_a, read_b |
 | Address change after the ending edge | within 2 ns | within 2 ns | misuse |
 
@@ -59,7 +59,7 @@ Note that every rising clk edge while ren is high discharges the load. clk must 
 
 A write takes we high with ren low. wd selects SET (1) or RESET (0). The write driver slews sl and bl, so the cells of the other rows, whose nodes float, are not disturbed. Every write ends with bl held at vss for 5 to 10 ns before the clamp takes bl back. After a RESET, sl is left on a weak ramp sink until the next read or write.
 
-The ramp sink takes its current from the reference bias, which starts only as vdd passes about 1.2 V. While the bias detector reports a missing bias, through a power-up until the bias has started and whenever iref is missing, sl is held on its strong pull-down and the sl keeper is off, the clamp's follower is off and bl is held at vss by the write end's pull-down, and no word line opens for a read; dout reads 0 with uflag raised. A power-up therefore leaves the stored cells as they were written, whatever state the write latch and the write-end delay cells come up in. The benches raise ren at the top of the ramp; a read asked for earlier waits with its word line closed until the bias has started, and then finds bl at vss, which is reasoned from the circuit and not simulated. The power-up benches read both phases of the written checkerboard with no write and ren raised at the top of the supply ramp. powerup_a and powerup_b hold even rows set, ramp the supply in 1 us and start the latch at 0 and the delay cells at 1. powerup_even_reset_a and powerup_even_reset_b (1 us ramp) and powerup_even_reset_fast_a and powerup_even_reset_fast_b (100 ns ramp) hold even rows reset, so row 0, which ren addresses first, is an HRS cell, and start the latch and the delay cells at 0. In signoff sim of cebfb0b and c334ad7 (one circuit), one bench at one corner at a time, the even-reset benches read every row right at all five corners in both ranges and ramps, no cell moved by more than 0.03 %, and as ren rose bl stood under 0.5 mV wherever the bias had not started by the top of the ramp (every 100 ns ramp, and the 1 us ramp at ss and sf) and at 0.15 to 0.22 V, the clamp's own level, where it had; a plain ngspice run of the range B deck at ff with the supply dropped for 1 us and back in 100 ns read every row right with bl at 0.3 mV as ren rose. Reads may start with ren raised as the supply arrives, and are right once the read path has settled (see Characteristics).
+The ramp sink takes its current from the reference bias, which starts only as vdd passes about 1.2 V. While the bias detector reports a missing bias, through a power-up until the bias has started and whenever iref is missing, sl is held on its strong pull-down and the sl keeper is off, the clamp's follower is off and bl is held at vss by the write end's pull-down, and no word line opens for a read; dout reads 0 with uflag raised. A power-up therefore leaves the stored cells as they were written, whatever state the write latch and the write-end delay cells come up in. The benches raise ren at the top of the ramp; a read asked for earlier waits with its word line closed until the bias has started, and then finds bl at vss, which is reasoned from the circuit and not simulated. The power-up benches read both phases of the written checkerboard with no write and ren raised at the top of the supply ramp. powerup_a and powerup_b hold even rows set, ramp the supply in 1 us and start the latch at 0 and the delay cells at 1. powerup_even_reset_a and powerup_even_reset_b (1 us ramp) and powerup_even_reset_fast_a and powerup_even_reset_fast_b (100 ns ramp) hold even rows reset, so row 0, which ren addresses first, is an HRS cell, and start the latch and the delay cells at 0. In signoff sim of cebfb0b and c334ad7 (one circuit), one bench at one corner at a time, the even-reset benches read every row right at all five corners in both ranges and ramps, no cell moved by more than 0.03 %, and as ren rose bl stood under 0.5 mV wherever the bias had not started by the top of the ramp (every 100 ns ramp, and the 1 us ramp at ss and sf) and at 0.15 to 0.22 V, the clamp's own level, where it had. The CI of 1bf784b gave the same: every row read right in all twenty runs, cells moved by at most 0.026 %, and bl stood at 0.07 to 0.42 mV or 0.15 to 0.22 V as ren rose, as above. A plain ngspice run of the range B deck at ff with the supply dropped for 1 us and back in 100 ns read every row right with bl at 0.3 mV as ren rose. Reads may start with ren raised as the supply arrives, and are right once the read path has settled (see Characteristics).
 
 | Write timing | Range A | Range B | Run |
 |---|---|---|---|
@@ -83,7 +83,7 @@ Every figure of the specification's rows, at every corner, stands in the generat
 | sf | fast NMOS, slow PMOS | 1.62 V | -40 C | typical | 1.176 V |
 | fs | slow NMOS, fast PMOS | 1.62 V | 100 C | typical | 1.224 V |
 
-The figures below come from the clean-clone `.ci/run` of revision c1da9d3 ("CI of c1da9d3"). The column benches simulate the extracted clamp and mirror and the schematics of every other block, the comparator included (its extracted netlist is still too slow in the column). Rows marked missed stand in signoff/pending with their reasons and attempts.
+The figures below come from the clean-clone `.ci/run` of revision 1bf784b ("CI of 1bf784b"). The column benches simulate the extracted clamp and mirror and the schematics of every other block, the comparator included (its extracted netlist is still too slow in the column). Rows marked missed stand in signoff/pending with their reasons and attempts.
 
 | Parameter | Limit | Result over the corners | Status |
 |---|---|---|---|
@@ -92,16 +92,16 @@ The figures below come from the clean-clone `.ci/run` of revision c1da9d3 ("CI o
 | Read time at ss, range A | 30 ns | 37 ns with the comparator's schematic (50 kOhm limit cell after an open row, 25 ns for written states), 94 ns with the extracted comparator (signoff sim of 158760a) | missed |
 | Read time at ss, range B | 100 ns | 89.75 ns with the comparator's schematic; with the extracted comparator a first read after ren of a 250 kOhm cell after an open row fails at 100 ns | missed with the extracted comparator |
 | Voltage across the cell, 0 to 40 uA | 180 to 220 mV | 192.3 to 207.9 mV | met |
-| Range A low boundary, mean ±3 sigma of 20 samples | 2.24 to 3.36 uA | mean 2.38 to 3.06 uA, 3 sigma from 1.47 to 4.31 uA | missed |
-| Range A high boundary | 10.08 to 15.12 uA | mean 14.3 to 15.5 uA, 3 sigma up to 19.7 uA; 12 of 20 fs samples and 1 ss sample not bracketed | missed |
-| Range B low boundary | 0.448 to 0.672 uA | mean 0.47 to 0.62 uA, 3 sigma from 0.23 to 1.01 uA; 6 of 100 samples not bracketed | missed |
-| Range B high boundary | 2.016 to 3.024 uA | mean 2.60 to 2.83 uA, 3 sigma up to 3.56 uA | missed |
+| Range A low boundary, mean ±3 sigma of 20 samples | 2.24 to 3.36 uA | mean 2.37 to 3.07 uA, 3 sigma from 1.50 to 4.35 uA | missed |
+| Range A high boundary | 10.08 to 15.12 uA | mean 14.3 to 15.5 uA, 3 sigma up to 19.0 uA; 12 of 20 fs samples and 2 ss samples not bracketed | missed |
+| Range B low boundary | 0.448 to 0.672 uA | mean 0.47 to 0.63 uA, 3 sigma from 0.21 to 1.05 uA; 6 of 100 samples not bracketed | missed |
+| Range B high boundary | 2.016 to 3.024 uA | mean 2.60 to 2.83 uA, 3 sigma up to 3.57 uA | missed |
 | Clamp loop phase margin | 50 degrees | 56.7 degrees at worst (ff, range B) | met |
 | Power-up settling after enable | 2 us | 1.2 to 1.4 us | met |
 | Written cells read after a power-up, even rows set (1 us ramp, ren raised at its top, no write, second scan of 16 rows) | 0 wrong reads | 0 at every corner in both ranges | met |
-| Written cells read after a power-up, even rows reset (1 us and 100 ns ramps, reads at twice the nominal period, otherwise as above) | 0 wrong reads | 0 at every corner in both ranges and ramps (signoff sim of cebfb0b and c334ad7, one circuit) | met |
+| Written cells read after a power-up, even rows reset (1 us and 100 ns ramps, reads at twice the nominal period, otherwise as above) | 0 wrong reads | 0 at every corner in both ranges and ramps | met |
 | Supply current, tt, range A, a read every 50 ns | 150 uA | 84.6 uA with the comparator's schematic, reading rows of 6 kOhm and 200 kOhm in alternation with three of 35 kOhm; rows of lower resistance draw more, and a written LRS cell is 4.0 to 4.8 kOhm | met for that data |
-| Model boundaries against the transistors | 10 % | 5.6 % tt, 6.01 % ss, 9.88 % ff, 3.96 % sf; the bench fails at fs | missed at fs |
+| Model boundaries against the transistors | 10 % | 5.6 % tt, 6.01 % ss, 9.88 % ff, 6.89 % sf; the bench fails at fs | missed at fs |
 | Comparator decisions at 2 mV and after a 1.1 V input | 0 errors | 0 at every corner | met |
 | Load-node kick within 1 ns of a clock edge | 1 mV | 0.05 to 0.88 mV | met |
 | sl and bl beyond the supply rails during writes and reads | 100 mV | 29 to 64 mV | met |
@@ -128,7 +128,7 @@ A real-number SystemVerilog model of the column (model/, one module a block) run
 | Window comparator | lo = V_load > V_lo + offset_lo and hi = V_load > V_hi + offset_hi, sampled on the comparator clock and valid after their delays | offset of each half by bisection and the delay at 5 mV |
 | Clock generator and registers | comparator clock, register clock, load reset and preset at their delays after each rising clk edge, and the first preset from ren; dout = hi and uflag = lo and not hi | delays of the column's own clock generator |
 
-The model bench compares the model's four boundaries with those of the transistor boundary decks, run once each without mismatch at the same corner, and prints the worst difference as model_agreement (limit 10 %). In the CI of c1da9d3 it gave 5.6 % at tt, 6.01 % at ss, 9.88 % at ff and 3.96 % at sf, and the bench failed at fs (doc/figures.md lists the eight boundaries at each corner). At ss the transistors' range B low decision is taken within a nanosecond of the register clock and moves with the integration step and with changes that leave its deck's circuit as it was (a 50 fF capacitor on a node that stays at vss there moved it from 0.512 to 0.580 uA), so the ss figure is not a settled one. At fs the transistors' range A high boundary is not found at all. The model therefore serves the sequencer's testbench and the defect sweep, and its boundaries are not a substitute for the transistor runs.
+The model bench compares the model's four boundaries with those of the transistor boundary decks, run once each without mismatch at the same corner, and prints the worst difference as model_agreement (limit 10 %). In the CI of 1bf784b it gave 5.6 % at tt, 6.01 % at ss, 9.88 % at ff and 6.89 % at sf, and the bench failed at fs (doc/figures.md lists the eight boundaries at each corner). At ss the transistors' range B low decision is taken within a nanosecond of the register clock and moves with the integration step and with changes that leave its deck's circuit as it was (a 50 fF capacitor on a node that stays at vss there moved it from 0.512 to 0.580 uA), so the ss figure is not a settled one. At sf the transistors' range B low boundary moved by one bisection step, from 0.634 to 0.654 uA, when the boundary slice took KLU in place of the default solver (signoff sim of bound_b at sf without mismatch on 1bf784b with and without KLU, and on c1da9d3), which took the sf figure from 3.96 % to 6.89 %; so that decision, too, depends on the solver's rounding. At fs the transistors' range A high boundary is not found at all. The model therefore serves the sequencer's testbench and the defect sweep, and its boundaries are not a substitute for the transistor runs.
 
 ## Bitline and source line faults
 

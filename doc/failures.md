@@ -64,7 +64,7 @@ Each entry is a failure met while building the column, with its cause and the fi
 
 **CI took 50 minutes.** Three ways to shorten the boundary and read-time runs moved their figures and were not taken. With KLU in place of the default solver, a bound_b sample at ss took 20 % less time, but its range B low boundary moved from 0.376 to 0.497 uA (revision 9deab2f, without mismatch). Ending each boundary run 0.35 periods earlier, with the largest step kept at what ngspice took for the longer run, left the range A figures at ss unchanged, but in range B at ss a 395 kOhm cell after the 30 kOhm row read 1 in a run ending at 246 ns and right in one ending at 290 ns, so the decision hung on the step sequence. That range B decision was the settling fault that the mirror now mends (see the range B low boundary below). The trapezoidal rule in the read-time slice read an HRS cell from idle wrong even at two periods at ss, where gear reads it right after 7 ns. The read-time search now reads each case at the worst time found so far and bisects only the cases that are wrong there. At tt it made 36 runs instead of 84, with the same worst (40 ns) and written-state (28 ns) figures, and readtime_a at ss took about 8 minutes beside seven other runs, against about 13 in the clean-clone run of 8878a8a.
 
-**CI did not finish within two hours.** The clean-clone run of cebfb0b, which added the twenty power-up runs of the checkerboard's other phase (8 to 14 minutes each beside other runs), was stopped after 7200 s while signoff was still in its spec check; before that change the run took 58 minutes on 8 cores here and 69 minutes on the CI machine. A column deck spends about three quarters of its time evaluating some thousand transistors and most of the rest factoring and solving the matrix. With KLU in place of the default sparse solver, signoff sim gave the same time steps and figures in the range A even-reset power-up deck at tt and the range B 100 ns deck at ss, the same four boundaries to five digits at tt and ss without mismatch, the same settling times in the start-up bench at tt, the same reads and rail excursion in read_b at ss, and the same reads in the misuse bench at tt, with its tiny cell moves within 5 %. The power-up decks took about a quarter less time. The power-up, pattern, misuse, start-up and boundary decks now use KLU; the read-time slice was not tried. Device bypass as well ran the power-up deck 2.8 times faster with the same figures, but in read_b at ss the SET of row 0 then left the cell in HRS, so bypass was not taken. On the old deck the start-up bench's range A run at tt had not ended within its 10 minutes beside nine other runs, so that bench's time-out is now 20 minutes. With no save list ngspice also kept every node of the column at every step; the boundary, read-time, pattern, start-up and misuse decks now save only the vectors that their measures read, which took a bound_a sample at tt a fifth less time with the same boundaries.
+**CI did not finish within two hours.** The clean-clone run of cebfb0b, which added the twenty power-up runs of the checkerboard's other phase (8 to 14 minutes each beside other runs), was stopped after 7200 s while signoff was still in its spec check; before that change the run took 58 minutes on 8 cores here and 69 minutes on the CI machine. A column deck spends about three quarters of its time evaluating some thousand transistors and most of the rest factoring and solving the matrix. With KLU in place of the default sparse solver, signoff sim gave the same time steps and figures in the range A even-reset power-up deck at tt and the range B 100 ns deck at ss, the same four boundaries to five digits at tt and ss without mismatch, the same settling times in the start-up bench at tt, the same reads and rail excursion in read_b at ss, and the same reads in the misuse bench at tt, with its tiny cell moves within 5 %. The power-up decks took about a quarter less time. The power-up, pattern, misuse, start-up and boundary decks now use KLU; the read-time slice was not tried. Device bypass as well ran the power-up deck 2.8 times faster with the same figures, but in read_b at ss the SET of row 0 then left the cell in HRS, so bypass was not taken. On the old deck the start-up bench's range A run at tt had not ended within its 10 minutes beside nine other runs, so that bench's time-out is now 20 minutes. With no save list ngspice also kept every node of the column at every step; the boundary, read-time, pattern, start-up and misuse decks now save only the vectors that their measures read, which took a bound_a sample at tt a fifth less time with the same boundaries. Run times on this machine vary from day to day by a factor of two or more, so only runs made on the same day are compared: at tt, with eight samples side by side, a bound_a sample took 85 s on 120e891 and 134 s on c1da9d3 a few minutes later, and in one batch of seven runs read_a took 572 s against 862 s and powerup_a 425 s against 574 s, where the clean-clone run of c1da9d3 had spent about 35 s of CPU time on a boundary sample. A boundary run now halts at its first time point after the outputs are read (ngspice's stop), which leaves out the falling clock edge that follows; up to the halt each run keeps the step sequence of a whole run. A nominal bound_a run at tt took 18 % fewer time points and 15 % fewer Newton iterations with the same boundaries, and signoff sim of bound_a and bound_b at tt and ss gave every boundary of the 80 samples as before, the samples not bracketed included. Ending each run 0.15 periods earlier instead, with the outputs read a tenth of a period sooner and the largest step kept, moved the range A low boundary of 3 of 20 samples at tt by one bisection step, because near the boundary the low decision resolves late; it was not taken. Device bypass in the boundary slice took a tenth less time in one sample at tt and moved its range A low boundary by one step, and was not taken either. The runs also start in the order of the specification rows, so the long power-up runs now come before the short comparator and cell runs. KLU was compared only at tt and ss in the boundary slice; at sf it moves the range B low boundary without mismatch by one bisection step, from 0.634 to 0.654 uA (signoff sim of bound_b on 1bf784b with and without KLU, and on c1da9d3), which took the model bench's sf figure from 3.96 to 6.89 % in the clean-clone run of 1bf784b. A decision that the solver's rounding can turn is not a settled figure with either solver; KLU stays, because the run time is short of its limit without it. That clean-clone run took 7276 s here, 76 s over the CI machine's limit, with every core busy through the whole spec check.
 
 **The power-up run stalled near 77 ns of the supply ramp.** With gear integration at tt, and with the trapezoidal rule at tt, ss and sf, ngspice cut its step to some 1e-17 s at one time point and got no further. The bench's reference sink was an ideal current source, so at the start of the ramp it held iref at -31 V, and every PMOS gate on iref stayed about 30 V below its source while vdd rose. Near 76 ns the reference cascode turned on and iref began to rise by some 17 V in 3 ns, which coupled the drains of the iref copies (ref1, str1, pre1) 0.8 V above vdd. Whether ngspice got through this depended on its step sequence rather than on the mirror. At tt in range A with the extracted mirror, runs of the first 77, 80, 100 and 120 ns ended in 9 to 11 s while runs of 78 and 79 ns had not ended after 90 and 60 s, and the schematic mirror went through the same jump of iref. The extracted mirror itself matches its schematic device for device, and its dummies have every terminal on vdd. The harness's sink now copies the current of its ideal source and loses it within some 50 mV of vss, as a transistor sink does. iref is then carried up by the ramp on its gate capacitance and pulled down to its operating point afterwards, and the power-up bench is back on gear integration. The boundary slice still integrates by the trapezoidal rule, which runs 30 % faster with boundaries within 0.1 % of gear in four samples. The read-time slice stays on gear, because its read times moved by up to 30 ns under trapezoidal integration with a 5 ns step.
 
